@@ -1,0 +1,54 @@
+# Cambra build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TCLSH ?= tclsh
+YOSYS ?= yosys
+export TMPDIR := /tmp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := cells/cambra_decoder.sp cells/cambra_array.sp cells/cambra.sp \
+	benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
+	benches/supply_current.sp benches/leakage.sp
+
+.PHONY: all ctrl generated check-generated test tool-tests signoff typical clean
+
+all: ctrl check-generated
+
+# CONTROL LOGIC
+ctrl: build/ctrl/cambra_ctrl.sp
+
+build/ctrl/cambra_ctrl.sp: rtl/cambra_ctrl.sv scripts/synth_ctrl.ys scripts/spice_supplies.tcl
+	mkdir -p build/ctrl
+	$(YOSYS) -q -l build/ctrl/synth.log -s scripts/synth_ctrl.ys
+	$(TCLSH) scripts/spice_supplies.tcl build/ctrl/cambra_ctrl.raw.sp build/ctrl/cambra_ctrl.sp
+
+# GENERATED NETLISTS AND BENCHES
+generated:
+	$(TCLSH) scripts/gen_decoder.tcl
+	$(TCLSH) scripts/gen_macro.tcl
+	$(TCLSH) scripts/gen_benches.tcl
+
+# Regenerates in place and fails if a committed file differs from its generator's output.
+check-generated: generated
+	git diff --exit-code -- $(GENERATED)
+
+# CHECKS
+tool-tests:
+	$(TCLSH) tests/all.tcl
+
+signoff: ctrl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: tool-tests signoff
+
+# Main job: the typical write and read of all 32 words.
+typical: ctrl
+	signoff sim signoff/cambra.toml readwrite --corner tt
+
+clean:
+	rm -rf build

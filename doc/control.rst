@@ -1,0 +1,243 @@
+Control logic and row decoder
+=============================
+
+The control logic (``rtl/cambra_ctrl.sv``) is synthesised by Yosys onto the
+kit's standard cells and simulated as transistors together with the
+hand-written row decoder (``cells/cambra_decoder.sp``). Both are built around
+one signal, the replica wordline RWLR, which tells the control when every
+wordline of the cycle has closed.
+
+Cycle
+-----
+
+Address, WE and D pass through level-sensitive latches that are transparent
+while LE is high. The latch enable and the precharge come from the same NOR:
+
+- LE = NOR(CLK, RWLR) opens the input latches.
+- PCH_B = NOT LE turns the bitline precharge on when it is low.
+- WPH = CLK & WE and RPH = CLK & !WE, both from the latched WE, gate the
+  decoder.
+
+The rising CLK edge closes the latches and turns the precharge off at once.
+WPH or RPH then fires the addressed row. When CLK falls, the phase falls, then
+the wordline and the replica, and only then does LE rise. The latches reopen
+and the precharge returns after the replica has fallen, so the next word never
+reaches the write drivers while the written row is still open (design review
+finding DR1).
+
+- Write. WPH fires WWL of row A[4:1]. WEN0 = WPH & !A0 enables the even
+  columns, WEN1 = WPH & A0 the odd ones. DL and DLB carry the latched data to
+  both columns of each pair.
+- Read. RPH fires RWL. The sense outputs pass the column mux (SEL = A0, so SEL
+  high picks the odd column) to DO, and the output latches, transparent while
+  RPH is high, drive Q. Q holds between reads.
+
+There is no reset. One low CLK phase with defined inputs sets every control
+signal, and Q is undefined until the first read.
+
+Control ports
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Load or use
+   * - CLK, A0..A4, WE, D0..D7
+     - in
+     - Macro inputs. Each data input passes a kit delay cell before its latch
+   * - RWLR
+     - in
+     - Replica wordline from the decoder
+   * - DO0..DO7
+     - in
+     - Column mux outputs
+   * - AL1..AL4
+     - out
+     - Latched A[4:1], to the decoder address inputs
+   * - WPH, RPH
+     - out
+     - 17 NAND3 inputs each, RPH also the 8 output latch gates (sg13g2_buf_4)
+   * - WEN0, WEN1
+     - out
+     - 8 write-port stacks each (sg13g2_buf_4)
+   * - SEL, SELB
+     - out
+     - 8 column muxes each (sg13g2_buf_2, sg13g2_inv_2)
+   * - DL0..DL7, DLB0..DLB7
+     - out
+     - 2 write-port stacks each (sg13g2_buf_1, sg13g2_inv_1)
+   * - PCH_B
+     - out
+     - 16 RBL and 32 WBL precharge gates, about 100 fF (sg13g2_buf_8)
+   * - Q0..Q7
+     - out
+     - Macro outputs, one kit latch (sg13g2_dlhq_1) each
+
+The buffers, the LE NOR (sg13g2_nor2_2) and the hold delay cells are
+instantiated by name in the RTL, so the synthesised netlist keeps the stage
+count of the timing paths. Yosys maps the latches through ``dfflibmap`` to
+sg13g2_dlhq_1 and the remaining gates through ``abc``.
+
+Hold of the input latches
+-------------------------
+
+The inputs move 0.1 ns after CLK rises, launched by a flip-flop in the SoC.
+The latch gates fall through the NOR and a sg13g2_buf_4, about 0.12 ns after
+CLK at tt, and the latch closes two inverters later inside the cell. Without
+help the next word would pass the latches at every corner. Each of the 14
+inputs therefore goes through a sg13g2_dlygate4sd1_1 before its latch. Setup
+is not affected, since the inputs have the whole cycle to settle.
+
+Row decoder
+-----------
+
+The decoder is typed out by ``scripts/gen_decoder.tcl``, which holds the
+device sizes. Two 2-to-4 predecoders (NAND2 and inverter, with local address
+inverters) decode A2 A1 into PL0..PL3 and A4 A3 into PH0..PH3. Each row has
+two NAND3 gates, one with WPH and one with RPH, and an inverter driver for
+WWL and RWL. The phase transistor sits next to the NAND3 output, because the
+predecode lines settle during the low phase and the phase arrives last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - PMOS (um)
+     - NMOS (um)
+     - Reason
+   * - Address inverter
+     - 0.42
+     - 0.30
+     - Two NAND2 inputs, not timing critical
+   * - Predecode NAND2
+     - 0.42
+     - 0.60 in series
+     - Settles in the low phase
+   * - Predecode inverter
+     - 0.84
+     - 0.42
+     - Eight NAND3 inputs
+   * - Row NAND3
+     - 0.42
+     - 0.74 in series
+     - Drives the wordline driver input
+   * - Wordline driver
+     - 1.50
+     - 0.80
+     - About 30 fF at a few hundred ps at ss. Sets the standby leakage
+
+Every length is 0.13 um. A WWL carries 32 pass gates (0.15/0.13) and about
+20 fF of wire, an RWL 16 read access gates and its wire.
+
+The replica row is a NAND3 and driver identical to a row's, with its
+predecode inputs tied high, loaded by 32 NMOS gates (0.15/0.13, source and
+drain on VSS) and 20 fF. It is driven by OR(WPH, RPH), built as a NOR with a
+weak series pull-up (0.30 um) and three inverters. That OR only delays the
+replica, so RWLR falls after the last real wordline has passed 10% of VDD.
+The phases rise together with CLK, so the added delay at the rising edge
+costs nothing.
+
+Results
+-------
+
+Decoder bench, ``signoff sim work/ctrl/dev.toml decoder --corner C`` (all 16
+rows on both phases, every other wordline checked low in every cycle).
+Delays run from the phase at the decoder input to the wordline, both at 50%,
+and transition times from 10% to 90%. The replica lag is the time from the
+selected wordline at 10% to RWLR at 50%, the worst over 32 cycles. The
+standby current is the decoder's own VDD current with every wordline low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - select_errors
+     - 0
+     - 0
+     - 0
+   * - WWL delay rise / fall (ns)
+     - 0.158 / 0.177
+     - 0.245 / 0.282
+     - 0.117 / 0.128
+   * - WWL rise / fall time (ns)
+     - 0.155 / 0.145
+     - 0.223 / 0.208
+     - 0.123 / 0.114
+   * - RWL delay rise / fall (ns)
+     - 0.150 / 0.166
+     - 0.235 / 0.267
+     - 0.110 / 0.120
+   * - RWL rise / fall time (ns)
+     - 0.141 / 0.134
+     - 0.194 / 0.192
+     - 0.111 / 0.103
+   * - replica_lag_ns
+     - 0.105
+     - 0.196
+     - 0.068
+   * - standby_na
+     - 49
+     - 31
+     - 348
+
+Control and decoder bench, ``signoff sim work/ctrl/dev.toml ctrl --corner C``
+(write, read, write, with every input moving 0.1 ns after the rising edge).
+``le_margin_ns`` runs from the last wordline at 10% of VDD to the first move
+of a latch output or PCH_B after CLK falls, the worst of the three falling
+edges. ``two_gates_ns`` is two fanout-of-four kit inverter delays in the same
+run, which the margin must exceed. ``hold_margin_ns`` runs from the latch
+gates at 50% to the first data edge at a latch D pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - function_errors
+     - 0
+     - 0
+     - 0
+   * - le_margin_ns
+     - 0.306
+     - 0.523
+     - 0.197
+   * - two_gates_ns
+     - 0.157
+     - 0.244
+     - 0.113
+   * - hold_margin_ns
+     - 0.070
+     - 0.059
+     - 0.077
+   * - clk_to_rph_ns
+     - 0.234
+     - 0.367
+     - 0.168
+   * - clk_to_rwl_ns
+     - 0.392
+     - 0.622
+     - 0.281
+
+The sf and fs corners were not run for these two benches.
+
+Building the netlist
+--------------------
+
+The synthesised netlist is written to ``build/ctrl`` and never committed::
+
+    mkdir -p build/ctrl
+    TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
+    tclsh scripts/spice_supplies.tcl build/ctrl
+
+``write_spice`` lists each cell's pins in Yosys' own port order and knows no
+supplies. ``scripts/spice_supplies.tcl`` reorders the pins into the kit's SPICE
+order, appends VDD and VSS, turns bus bits such as ``AL.0`` into ``AL1`` by the
+declared range, and fails on an unknown cell, a pin mismatch, a non-cell
+element or a net tied to a supply. Yosys counts 66 cells.

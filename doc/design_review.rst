@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below came with a failing case. The table keeps the case, its severity, the fix and the
+test or run that covers it. Findings DR1 to DR10 come from the first review, and R2.1 and R2.2 from a
+second reading of the plan. A finding whose part is not built yet has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Write 0x00, then launch D = 0xFF 0.1 ns after the next rising edge. With latches that reopen
+       on CLK low, the new D reaches the write stack at ff and 1.32 V while WEN and the written
+       wordline are still on, so the cell just written takes the next word's data.
+     - Serious
+     - LE = NOR(CLK, RWLR). The latches reopen and the precharge turns on only after a replica
+       wordline, driven through the same NAND3 and inverter and loaded like a real one, has fallen.
+     - ``readwrite`` and ``checkerboard`` launch inputs 0.1 ns after each rising edge, invert D
+       within each A[0] pair and toggle A[0] every cycle, with one pass in descending order. Both
+       print ``le_margin_ns``, the time from the open wordline's 10% fall to the first move of
+       PCH_B or of a latch output.
+   * - DR2
+     - One write, retention and read pass gives 256 bits against the 512 of the row, and 0x55/0xAA
+       is a column-pair stripe, not a physical checkerboard.
+     - Serious
+     - Two passes of write, retention and read of all 32 words. The word is 0xFF where
+       A[1] xor A[0] is 1 and 0x00 elsewhere, then the inverse in descending order.
+     - ``checkerboard.bits_read`` = 512 and ``checkerboard.bit_errors`` = 0 at every corner at
+       1.08 V and 1.32 V.
+   * - DR3
+     - The output latches are transparent only while RPH is high, so after one clock low phase
+       every Q is unknown in a logic simulation.
+     - Serious
+     - Start-up is one low phase with defined inputs, then a write and a read. The datasheet states
+       that Q is undefined until the first read, and the model starts its array at a defined value.
+     - ``logic_bench.unknown_outputs``, not built yet (pending). The transistor benches sample Q
+       only after a read.
+   * - DR4
+     - A configuration of kind models has no DRC, LVS or extraction, so the drawn column would have
+       no LVS.
+     - Serious
+     - ``signoff/column.limits.toml`` (kind analog) with the row ``column_function`` on the column
+       alone. ``signoff/column.toml`` is added with the layout.
+     - The column bench ``benches/column_rw.sp`` exists on the schematic. The drawn column and its
+       configuration are pending.
+   * - DR5
+     - At ff, 85 C, a pass gate at 1.32 V and a read access device at 1.32 V each leak about as much
+       as the pull-down, which puts the array near or over 1 uA.
+     - Serious
+     - Write bitlines precharge from VDDA. The read stack has the RWL device at the foot, so the
+       off device sees the mid node. Leakage-setting devices stay narrow at L = 0.13 um.
+     - ``leakage`` at ff, 85 C, all cells storing 1, printing ``array_na`` with ``vdd_na`` and
+       ``vdda_na`` and the per-path estimates ``core_na``, ``wbl_na`` and ``rbl_na``.
+   * - DR6
+     - The periphery shares VDD with the read-bitline precharge, so a whole-macro supply current
+       adds about 700 nA of periphery standby current to the array figure.
+     - Serious
+     - The leakage bench holds ``cambra_array`` in retention with kit tie cells on their own supply
+       and reports the array's own VDD and VDDA currents.
+     - ``leakage.array_na``, with ``leakage.periphery_na`` printed beside it from a separate
+       instance of the periphery on its own supply.
+   * - DR7
+     - About 3,100 PSP devices over 128 cycles cost 14 to 23 CPU minutes for each checkerboard
+       point, and faults aimed at the checkerboard would rerun all ten points.
+     - Serious
+     - Each whole-macro bench prints its CPU seconds. Events are kept together in the stimulus and
+       only the measured nodes are saved. Planted faults aim at short rows.
+     - ``cpu_s`` of ``readwrite``, ``checkerboard``, ``read_access`` and ``supply_current``, and
+       the wall time of a whole CI run.
+   * - DR8
+     - A neighbouring RBL discharging couples about 3.5 fF onto a victim holding 1. With a trip at
+       0.65 VDD a false trip at sf, 0 C, 1.08 V is close.
+     - Moderate
+     - Sense trip near 0.5 VDD, a 3.5 fF coupling capacitor between neighbouring RBLs in the
+       array's wire loads, and a supply line between RBLs in the layout.
+     - ``checkerboard`` at sf, 0 C, 1.08 V, which puts opposite data on neighbouring columns. After
+       the layout, the column bench on the extracted column.
+   * - DR9
+     - In this PDK a longer channel has a lower threshold, so a longer channel raises leakage.
+     - Moderate
+     - Leakage-setting devices stay at L = 0.13 um. Width and stacking are the remedies.
+     - The per-cell sweep of L and W at ff and 85 C in ``doc/bitcell.rst``, and the
+       ``retention_leakage`` row.
+   * - DR10
+     - In Tcl, ``nan`` passes ``string is double -strict`` and compares false without an error,
+       and a cell that has lost a stable state leaves one open region that a largest-square fit
+       reports as a positive margin.
+     - Moderate
+     - Every grid value must be a finite number, the count and sweep order must match, and a field
+       with fewer than three nullcline crossings gives a margin of zero or below.
+     - ``tests/snm.test``: a nan, an empty field, text away from a crossing, a missing line, a
+       truncated grid and a one-state field.
+   * - R2.1
+     - The read access row must be judged on the extracted column. Once the column is drawn, its
+       estimated wire loads go away, so a schematic macro would have neither estimated nor
+       extracted wiring and read faster than the real column.
+     - Serious
+     - Once the column is drawn, ``read_access`` builds the macro from the extracted column and
+       fails when that netlist is missing. Estimated wire loads are removed only in decks that use
+       the extraction.
+     - Not built yet: the column is not drawn. ``read_access`` runs on the schematic with estimated
+       wire loads, and the extracted figure stands in ``signoff/pending``.
+   * - R2.2
+     - With data that depends only on A[1] and A[0], words w and w + 16 hold equal values, so a
+       predecode line that drops A4 aliases rows 0 to 3 onto rows 8 to 11 and passes both the
+       checkerboard and a 64-bit read and write test.
+     - Serious
+     - ``readwrite`` writes all 32 words with distinct data before reading any, once ascending and
+       once descending with inverted data, and compares all 512 bits.
+     - ``readwrite.bits_read`` = 512 and ``readwrite.bit_errors`` = 0 at typical.

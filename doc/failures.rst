@@ -1,0 +1,24 @@
+Design failures
+===============
+
+Each entry is something that did not work on the way, with its cause and the fix.
+
+Bit cell and SNM tool
+---------------------
+
+- **Hand decks stopped with "Unknown model type psp103va".** The PDK's PSP model is compiled with
+  OpenVAF and needs its OSDI file loaded before the model cards are read. The tool tests and the
+  leakage sweep write their own ``.spiceinit`` with the ``osdi`` line and point
+  ``SPICE_USERINIT_DIR`` at it.
+- **The minimum-width NMOS was neither the weakest nor the least leaky.** A 0.15 um NMOS leaks more
+  than a 0.20 um one at ff and 85 C (0.416 against 0.327 nA per cell on the write bitlines) and
+  drives more, because of the narrow-width effect. Pass gates and the read stack went to 0.20 um.
+- **The plan's length rule does not hold for the PMOS.** Over 0.13 to 0.35 um a longer pull-up leaks
+  less in this PDK, while a longer NMOS leaks more. The pull-up length became the strength knob
+  (0.18 um) and every NMOS stayed at 0.13 um.
+- **The first asymmetric 6T cell for the Seevinck comparison had nearly equal lobes.** Hold SNM
+  barely responds to sizing, so the lobes were 0 to 30 mV apart and could not show swapped lobes.
+  The test cell now has a 2.0 um right pull-up and a 0.15 um right pull-down, which puts the lobes
+  59 mV apart.
+- **A tracer without interpolation passed every test.** The step fields had their trip points on
+  grid lines. The test ``snm-step-3`` puts the trip at 0.41 V, off the grid, with a 2 mV tolerance.

@@ -1,0 +1,485 @@
+#!/usr/bin/env tclsh
+# Types out the whole-macro benches benches/readwrite.sp, checkerboard.sp, read_access.sp and
+# supply_current.sp from one harness and an access list for each.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set bits 8
+set words 32
+
+# TIMING (ns)
+set start 10.0         ;# first rising edge, after one low phase with defined inputs
+set edge 0.1           ;# PWL ramp
+set launch 0.1         ;# inputs change this long after each rising edge
+set sample_before 1.0  ;# Q is sampled this long before the next rising edge
+set retention_slot 160.0
+
+# ACCESS LISTS
+# Each entry is {W address data}, {R address} or {RET}; a read's expected word comes from the
+# words written before it.
+
+proc ascending {} {
+    set list {}
+    for {set word 0} {$word < $::words} {incr word} { lappend list $word }
+    return $list
+}
+
+proc descending {} { lreverse [ascending] }
+
+# Distinct data for every word, and bitwise inverse data on each A[0] pair so that D flips
+# between the two writes of a pair.
+proc distinct_word {word} {
+    set base [expr {(($word / 2) * 0x25 + 0x13) & 0x7f}]
+    expr {$word % 2 ? (~$base & 0xff) : $base}
+}
+
+proc checkerboard_word {word} {
+    expr {((($word >> 1) ^ $word) & 1) ? 0xff : 0x00}
+}
+
+proc readwrite_list {} {
+    set list {}
+    foreach word [ascending] { lappend list [list W $word [distinct_word $word]] }
+    foreach word [ascending] { lappend list [list R $word] }
+    foreach word [descending] { lappend list [list W $word [expr {~[distinct_word $word] & 0xff}]] }
+    foreach word [descending] { lappend list [list R $word] }
+    return $list
+}
+
+proc checkerboard_list {} {
+    set list {}
+    foreach word [ascending] { lappend list [list W $word [checkerboard_word $word]] }
+    lappend list RET
+    foreach word [ascending] { lappend list [list R $word] }
+    foreach word [descending] { lappend list [list W $word [expr {~[checkerboard_word $word] & 0xff}]] }
+    lappend list RET
+    foreach word [ascending] { lappend list [list R $word] }
+    return $list
+}
+
+# The far row is row 15 (words 30 and 31, both columns). Every timed read flips all eight
+# outputs, one for each column and data value.
+proc read_access_list {} {
+    list {W 30 0x00} {W 31 0xff} {R 30} {R 31} {W 30 0xff} {W 31 0x00} {R 31} {R 30} {W 30 0x00} {R 30}
+}
+set timed(read_access) {3 6 7 9}
+
+proc supply_current_list {} {
+    set list {}
+    for {set cycle 0} {$cycle < 12} {incr cycle} {
+        set word [expr {($cycle * 7 + 3) % $::words}]
+        if {$cycle % 2 == 0} {
+            lappend list [list W $word [distinct_word $word]]
+        } else {
+            lappend list [list R [expr {(($cycle - 1) * 7 + 3) % $::words}]]
+        }
+    }
+    return $list
+}
+set average(supply_current) {2 12}
+
+# SCHEDULE
+# Turns an access list into PWL corners, read samples and expected words.
+proc schedule {accesses period} {
+    global start edge launch sample_before retention_slot bits
+    array set memory {}
+    set time $start
+    set clock [list 0 0]
+    set vdda [list 0 vdd]
+    set inputs(WE) {}
+    for {set a 0} {$a < 5} {incr a} { set inputs(A$a) {} }
+    for {set b 0} {$b < $bits} {incr b} { set inputs(D$b) {} }
+    set reads {}
+    set cycles {}
+    set data {}
+    set index 0
+    set state [dict create WE 0 A 0 D 0]
+    set first 1
+
+    foreach access $accesses {
+        set op [lindex $access 0]
+        switch -- $op {
+            W { set state [dict create WE 1 A [expr {[lindex $access 1]}] D [expr {[lindex $access 2]}]] }
+            R { set state [dict create WE 0 A [expr {[lindex $access 1]}] D [dict get $state D]] }
+            RET {}
+            default { error "unknown access $access" }
+        }
+
+        # inputs for this slot, launched after the previous rising edge
+        set change [expr {$first ? 0.0 : $time - $period + $launch}]
+        if {$op ne "RET"} {
+            set values [list WE [dict get $state WE]]
+            for {set a 0} {$a < 5} {incr a} {
+                lappend values A$a [expr {([dict get $state A] >> $a) & 1}]
+            }
+            for {set b 0} {$b < $bits} {incr b} {
+                lappend values D$b [expr {([dict get $state D] >> $b) & 1}]
+            }
+            foreach {name value} $values { lappend inputs($name) [list $change $value] }
+        }
+        set first 0
+
+        if {$op eq "RET"} {
+            set down [expr {$time + 5.0}]
+            set up [expr {$time + 125.0}]
+            lappend vdda $down vdd [expr {$down + 20.0}] vret $up vret [expr {$up + 20.0}] vdd
+            set time [expr {$time + $retention_slot}]
+            continue
+        }
+
+        lappend clock [expr {$time - $edge / 2}] 0 [expr {$time + $edge / 2}] 1
+        lappend clock [expr {$time + $period / 2 - $edge / 2}] 1 [expr {$time + $period / 2 + $edge / 2}] 0
+        lappend cycles [list $index $op $time [dict get $state A]]
+        lappend data [dict get $state D]
+
+        if {$op eq "W"} {
+            set memory([dict get $state A]) [dict get $state D]
+        } else {
+            set word [dict get $state A]
+            if {![info exists memory($word)]} { error "read of word $word before any write" }
+            lappend reads [list $index [expr {$time + $period - $sample_before}] $memory($word)]
+        }
+        set time [expr {$time + $period}]
+        incr index
+    }
+    dict create clock $clock vdda $vdda inputs [array get inputs] reads $reads cycles $cycles data $data \
+        stop [expr {$time + 2.0}]
+}
+
+# DECK TEXT
+proc pwl {name node corners} {
+    set words [list $name $node 0 PWL(]
+    foreach {time value} $corners {
+        lappend words [format "%.3fn" $time] [expr {$value in {0 1} ? ($value ? "{vdd}" : "0") : "{$value}"}]
+    }
+    lappend words )
+    wrap $words
+}
+
+proc digital_corners {changes} {
+    set corners {}
+    set last ""
+    foreach change $changes {
+        lassign $change time value
+        if {$last eq ""} {
+            lappend corners 0 $value
+        } elseif {$value != $last} {
+            lappend corners $time $last [expr {$time + $::edge}] $value
+        }
+        set last $value
+    }
+    return $corners
+}
+
+proc wrap {words} {
+    set lines {}
+    set line [lindex $words 0]
+    foreach word [lrange $words 1 end] {
+        if {[string length "$line $word"] > 100} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $word"
+    }
+    lappend lines $line
+    join $lines "\n"
+}
+
+proc range {prefix count} {
+    set names {}
+    for {set i 0} {$i < $count} {incr i} { lappend names $prefix$i }
+    return $names
+}
+
+proc harness {title plan} {
+    global bits
+    set out {}
+    lappend out $title
+    lappend out "* Generated by scripts/gen_benches.tcl; edit the script, not this file."
+    lappend out ".include ../cells/cambra_column.sp"
+    lappend out ".include ../cells/cambra_array.sp"
+    lappend out ".include ../cells/cambra.sp"
+    lappend out ""
+    lappend out "* SUPPLIES"
+    lappend out "VSUP vsup 0 {vdd}"
+    lappend out "RSUP vsup vdd 2"
+    lappend out [pwl VASUP vasup [dict get $plan vdda]]
+    lappend out "RASUP vasup vdda 2"
+    lappend out ""
+    lappend out "* INPUT DRIVERS"
+    lappend out [pwl VCLK clk_in [dict get $plan clock]]
+    lappend out "XBCLK CLK clk_in vdd 0 sg13g2_buf_4"
+    set inputs [dict get $plan inputs]
+    foreach name [concat WE [range A 5] [range D $bits]] {
+        set source [string tolower $name]_in
+        lappend out [pwl V$name $source [digital_corners [dict get $inputs $name]]]
+        lappend out "XB$name $name $source vdd 0 sg13g2_buf_2"
+    }
+    lappend out ""
+    lappend out "* MACRO"
+    lappend out [wrap [concat XDUT CLK [range A 5] WE [range D $bits] [range Q $bits] vdd vdda 0 cambra]]
+    lappend out ""
+    lappend out "* OUTPUT LOADS"
+    lappend out "XTIELO tie_lo vdd 0 sg13g2_tielo"
+    lappend out "XTIEHI tie_hi vdd 0 sg13g2_tiehi"
+    for {set b 0} {$b < $bits} {incr b} {
+        lappend out "XLOAD$b load_q$b tie_lo Q$b tie_hi vdd 0 sg13g2_dfrbpq_1"
+        lappend out "CLOAD$b Q$b 0 10f"
+    }
+    lappend out ""
+    join $out "\n"
+}
+
+proc tran_line {plan} {
+    format ".tran 0.5n %.1fn 0 2n" [dict get $plan stop]
+}
+
+# Bit check over every read: samples each Q at the end of its cycle and counts mismatches.
+proc bit_check {plan} {
+    global bits
+    set out {}
+    set times {}
+    set expected {}
+    foreach read [dict get $plan reads] {
+        lassign $read index time word
+        lappend times [format "%.3fn" $time]
+        lappend expected $word
+    }
+    lappend out "linearize [join [lmap b [range q $bits] {format "v(%s)" $b}]] v(vsup)"
+    lappend out "let half = 0.5*v(vsup)\[0\]"
+    lappend out [wrap [concat "compose sample_time values" $times]]
+    lappend out [wrap [concat "compose expected values" $expected]]
+    lappend out "let bit_errors = 0"
+    lappend out "let bits_read = 0"
+    lappend out "let k = 0"
+    lappend out "while k lt length(sample_time)"
+    lappend out "  let index = floor(sample_time\[k\]/0.5n + 0.5)"
+    lappend out "  let word = expected\[k\]"
+    for {set b 0} {$b < $bits} {incr b} {
+        set weight [expr {1 << $b}]
+        lappend out "  let want = floor(word/$weight) - 2*floor(word/[expr {2 * $weight}])"
+        lappend out "  let level = v(q$b)\[index\] - half"
+        lappend out "  let got = (level/abs(level) + 1)/2"
+        lappend out "  let bit_errors = bit_errors + abs(got - want)"
+        lappend out "  let bits_read = bits_read + 1"
+    }
+    lappend out "  let k = k + 1"
+    lappend out "end"
+    lappend out {echo "bits_read = $&bits_read"}
+    lappend out {echo "bit_errors = $&bit_errors"}
+    join $out "\n"
+}
+
+# DR1 order: from the open wordline's fall below 10% of VDD to the first move of PCH_B or of a
+# latch output after the falling clock edge, for the first write and the first read.
+proc order_check {plan period} {
+    global bits
+    set out {}
+    set cycles [dict get $plan cycles]
+    set picked {}
+    foreach op {W R} {
+        for {set i 0} {$i < [llength $cycles] - 1} {incr i} {
+            if {[lindex $cycles $i 1] eq $op && [lindex $cycles [expr {$i + 1}] 1] ne "RET"} {
+                lappend picked [list [lindex $cycles $i] [lindex $cycles [expr {$i + 1}]]]
+                break
+            }
+        }
+    }
+    set n 0
+    foreach pair $picked {
+        lassign $pair cycle following
+        lassign $cycle index kind time word
+        set row [expr {$word >> 1}]
+        set line [expr {$kind eq "W" ? "wwl$row" : "rwl$row"}]
+        set fall [format "%.3fn" [expr {$time + $period / 2}]]
+        set next [format "%.3fn" [expr {$time + $period}]]
+
+        # latch outputs that the following access changes
+        set moving {}
+        set changed [expr {$word ^ [lindex $following 3]}]
+        foreach {bit node} {0 sel 1 al1 2 al2 3 al3 4 al4} {
+            if {($changed >> $bit) & 1} { lappend moving $node }
+        }
+        set data [dict get $plan data]
+        set changed [expr {[lindex $data $index] ^ [lindex $data [lindex $following 0]]}]
+        for {set b 0} {$b < $bits} {incr b} {
+            if {($changed >> $b) & 1} { lappend moving dl$b dlb$b }
+        }
+
+        lappend out "meas tran wordline_low_$n when v(xdut.$line)=\$&tenth fall=1 from=$fall to=$next"
+        lappend out "meas tran precharge_on_$n when v(xdut.pch_b)=\$&half fall=1 from=$fall to=$next"
+        lappend out "let first_move_$n = precharge_on_$n"
+        foreach node $moving {
+            lappend out "meas tran move_${node}_$n when v(xdut.$node)=\$&half cross=1 from=$fall to=$next"
+            lappend out "if move_${node}_$n lt first_move_$n"
+            lappend out "  let first_move_$n = move_${node}_$n"
+            lappend out "end"
+        }
+        lappend out "let order_$n = (first_move_$n - wordline_low_$n)*1e9"
+        incr n
+    }
+    lappend out "let le_margin_ns = order_0"
+    lappend out "if order_1 lt le_margin_ns"
+    lappend out "  let le_margin_ns = order_1"
+    lappend out "end"
+    lappend out {echo "le_margin_ns = $&le_margin_ns"}
+    join $out "\n"
+}
+
+proc saves {extra} {
+    global bits
+    wrap [concat save [lmap b [range q $bits] {format "v(%s)" $b}] v(vsup) v(clk) $extra]
+}
+
+proc write_deck {name text} {
+    set file [open [file join $::root benches $name.sp] w]
+    puts $file $text
+    close $file
+}
+
+# FUNCTIONAL BENCHES
+foreach {name title period} {
+    readwrite "Cambra readwrite bench: all 32 words written with distinct data, read back, twice" 10.0
+    checkerboard "Cambra checkerboard bench: physical checkerboard and inverse through 0.8 V retention" 10.0
+} {
+    set plan [schedule [${name}_list] $period]
+    set order_nodes {}
+    foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
+    for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
+    for {set r 0} {$r < 16} {incr r} { lappend order_nodes "v(xdut.wwl$r)" "v(xdut.rwl$r)" }
+    set text [harness $title $plan]
+    append text "\n[tran_line $plan]\n\n.control\n"
+    append text "[saves $order_nodes]\nrun\n"
+    append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+    append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
+    append text "[order_check $plan $period]\n"
+    append text "[bit_check $plan]\n.endc\n.end"
+    write_deck $name $text
+}
+
+# READ ACCESS
+set period 10.0
+set plan [schedule [read_access_list] $period]
+set text [harness "Cambra read access bench: far row, both columns, both data values" $plan]
+append text "\n[tran_line $plan]\n\n.control\n[saves {}]\nrun\n"
+append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+append text "let half = 0.5*v(vsup)\[0\]\nlet access_ns = 0\n"
+foreach index $timed(read_access) {
+    set cycle [lindex [dict get $plan cycles] $index]
+    set time [lindex $cycle 2]
+    set from [format "%.3fn" [expr {$time - 0.5}]]
+    set to [format "%.3fn" [expr {$time + $period}]]
+    append text "meas tran clock_$index when v(clk)=\$&half rise=1 from=$from to=$to\n"
+    for {set b 0} {$b < $bits} {incr b} {
+        append text "meas tran q${b}_$index when v(q$b)=\$&half cross=LAST from=$from to=$to\n"
+        append text "let delay = (q${b}_$index - clock_$index)*1e9\n"
+        append text "if delay gt access_ns\n  let access_ns = delay\nend\n"
+    }
+}
+append text {echo "access_ns = $&access_ns"}
+append text "\n[bit_check $plan]\n.endc\n.end"
+write_deck read_access $text
+
+# SUPPLY CURRENT
+set period 20.0
+set plan [schedule [supply_current_list] $period]
+lassign $average(supply_current) first last
+set from [format "%.3fn" [lindex [lindex [dict get $plan cycles] $first] 2]]
+set to [format "%.3fn" [expr {[lindex [lindex [dict get $plan cycles] [expr {$last - 1}]] 2] + $period}]]
+set text [harness "Cambra supply current bench: alternating reads and writes at 50 MHz" $plan]
+append text "\n[tran_line $plan]\n\n.control\n[saves {i(vsup) i(vasup)}]\nrun\n"
+append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+append text "meas tran vdd_average avg i(vsup) from=$from to=$to\n"
+append text "meas tran vdda_average avg i(vasup) from=$from to=$to\n"
+append text "let idd_vdd_ua = -vdd_average*1e6\nlet idd_vdda_ua = -vdda_average*1e6\n"
+append text "let idd_ua = idd_vdd_ua + idd_vdda_ua\n"
+append text {echo "idd_vdd_ua = $&idd_vdd_ua"}
+append text "\n"
+append text {echo "idd_vdda_ua = $&idd_vdda_ua"}
+append text "\n"
+append text {echo "idd_ua = $&idd_ua"}
+append text "\n[bit_check $plan]\n.endc\n.end"
+write_deck supply_current $text
+
+# RETENTION LEAKAGE
+# The array alone, every cell storing 1 (every read driver on), held in retention by kit tie cells
+# on their own supply; the periphery is a second instance on its own supply, printed beside it.
+set out {}
+lappend out "Cambra retention leakage bench: array and bitlines at the retention supply"
+lappend out "* Generated by scripts/gen_benches.tcl; edit the script, not this file."
+lappend out ".include ../cells/cambra_column.sp"
+lappend out ".include ../cells/cambra_array.sp"
+lappend out ""
+lappend out "* SUPPLIES"
+lappend out "VARRAY vdd_array 0 {vdd}"
+lappend out "VARRAYA vdda 0 {vret}"
+lappend out "VHOLD vdd_hold 0 {vdd}"
+lappend out "VPERI vdd_peri 0 {vdd}"
+lappend out ""
+lappend out "* RETENTION STATE"
+lappend out "XTIEARRAY hold_lo vdd_hold 0 sg13g2_tielo"
+lappend out [wrap [concat XARR [lrepeat 32 hold_lo] hold_lo hold_lo hold_lo [lrepeat 16 hold_lo] \
+    [range so 16] vdd_array vdda 0 cambra_array]]
+lappend out ""
+lappend out "* PERIPHERY"
+lappend out "XTIEPERI peri_lo vdd_hold 0 sg13g2_tielo"
+lappend out [wrap [concat XCTRL peri_lo [lrepeat 5 peri_lo] peri_lo [lrepeat 8 peri_lo] rwlr \
+    [range do 8] al1 al2 al3 al4 wph rph sel selb wen0 wen1 [range dl 8] [range dlb 8] pch_b \
+    [range q 8] vdd_peri 0 cambra_ctrl]]
+lappend out [wrap [concat XDEC al1 al2 al3 al4 wph rph [range wwl 16] [range rwl 16] rwlr vdd_peri 0 \
+    cambra_decoder]]
+for {set b 0} {$b < 8} {incr b} {
+    lappend out "XMUX$b peri_lo peri_lo sel selb do$b vdd_peri 0 cambra_colmux"
+}
+lappend out ""
+lappend out "* PATH PROBE"
+lappend out "* One lone cell storing 1 with each bitline on its own source splits the array figure by path."
+lappend out "VPROBEA probe_vdda 0 {vret}"
+lappend out "VPROBEW probe_wbl 0 {vret}"
+lappend out "VPROBEWB probe_wblb 0 {vret}"
+lappend out "VPROBER probe_rbl 0 {vdd}"
+lappend out "XPROBE hold_lo hold_lo probe_wbl probe_wblb probe_rbl probe_q probe_qb probe_vdda 0 cambra_bitcell"
+lappend out ".ic v(probe_q)={vret} v(probe_qb)=0"
+lappend out ""
+lappend out "* STORED ONES"
+for {set c 0} {$c < 16} {incr c} {
+    set nodes {}
+    for {set r 0} {$r < 16} {incr r} {
+        lappend nodes "v(xarr.xcol$c.q$r)={vret}" "v(xarr.xcol$c.qb$r)=0"
+    }
+    lappend out [wrap [concat .ic $nodes]]
+}
+lappend out ""
+lappend out ".tran 10n 2u 0 50n"
+lappend out ""
+lappend out ".control"
+lappend out "save i(varray) i(varraya) i(vperi) v(xarr.xcol0.q0) v(xarr.xcol15.q15)"
+lappend out "+ i(vprobea) i(vprobew) i(vprobewb) i(vprober)"
+lappend out "run"
+lappend out "meas tran vdd_array_average avg i(varray) from=1u to=2u"
+lappend out "meas tran vdda_average avg i(varraya) from=1u to=2u"
+lappend out "meas tran periphery_average avg i(vperi) from=1u to=2u"
+lappend out "meas tran stored_first find v(xarr.xcol0.q0) at=2u"
+lappend out "meas tran stored_last find v(xarr.xcol15.q15) at=2u"
+lappend out "let vdd_na = -vdd_array_average*1e9"
+lappend out "let vdda_na = -vdda_average*1e9"
+lappend out "let array_na = vdd_na + vdda_na"
+lappend out "let periphery_na = -periphery_average*1e9"
+lappend out "let stored_ones = (stored_first + stored_last)/2"
+lappend out "meas tran probe_core avg i(vprobea) from=1u to=2u"
+lappend out "meas tran probe_wbl avg i(vprobew) from=1u to=2u"
+lappend out "meas tran probe_wblb avg i(vprobewb) from=1u to=2u"
+lappend out "meas tran probe_rbl avg i(vprober) from=1u to=2u"
+lappend out "let core_na = -256*probe_core*1e9"
+lappend out "let wbl_na = -256*(probe_wbl + probe_wblb)*1e9"
+lappend out "let rbl_na = -256*probe_rbl*1e9"
+lappend out {echo "core_na = $&core_na"}
+lappend out {echo "wbl_na = $&wbl_na"}
+lappend out {echo "rbl_na = $&rbl_na"}
+lappend out {echo "vdd_na = $&vdd_na"}
+lappend out {echo "vdda_na = $&vdda_na"}
+lappend out {echo "array_na = $&array_na"}
+lappend out {echo "periphery_na = $&periphery_na"}
+lappend out {echo "stored_one_v = $&stored_ones"}
+lappend out ".endc"
+lappend out ".end"
+write_deck leakage [join $out "\n"]
