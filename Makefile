@@ -7,7 +7,7 @@ YOSYS ?= yosys
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/cambra_decoder.sp cells/cambra_array.sp cells/cambra.sp \
+GENERATED := cells/cambra_column.sp cells/cambra_decoder.sp cells/cambra_array.sp cells/cambra.sp \
 	benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
 	benches/supply_current.sp benches/leakage.sp
 
@@ -18,13 +18,14 @@ all: ctrl check-generated
 # CONTROL LOGIC
 ctrl: build/ctrl/cambra_ctrl.sp
 
-build/ctrl/cambra_ctrl.sp: rtl/cambra_ctrl.sv scripts/synth_ctrl.ys scripts/spice_supplies.tcl
+build/ctrl/cambra_ctrl.sp: rtl/cambra_ctrl.sv scripts/synth_ctrl.tcl scripts/spice_supplies.tcl
 	mkdir -p build/ctrl
-	$(YOSYS) -q -l build/ctrl/synth.log -s scripts/synth_ctrl.ys
-	$(TCLSH) scripts/spice_supplies.tcl build/ctrl/cambra_ctrl.raw.sp build/ctrl/cambra_ctrl.sp
+	$(YOSYS) -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+	$(TCLSH) scripts/spice_supplies.tcl build/ctrl
 
 # GENERATED NETLISTS AND BENCHES
 generated:
+	$(TCLSH) scripts/gen_column.tcl
 	$(TCLSH) scripts/gen_decoder.tcl
 	$(TCLSH) scripts/gen_macro.tcl
 	$(TCLSH) scripts/gen_benches.tcl
