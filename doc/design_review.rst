@@ -114,4 +114,7 @@ second reading of the plan. A finding whose part is not built yet has a row in `
      - Serious
      - ``readwrite`` writes all 32 words with distinct data before reading any, once ascending and
        once descending with inverted data, and compares all 512 bits.
-     - ``readwrite.bits_read`` = 512 and ``readwrite.bit_errors`` = 0 at typical.
+     - The own row ``function_typical_all_words`` (``readwrite.bits_read`` at least 512) with
+       ``function_typical`` (``readwrite.bit_errors`` = 0) at typical. The aliasing itself was
+       shown on the data patterns (words w and w + 16 of the checkerboard are equal), and no
+       decoder with a dropped address line has been simulated.

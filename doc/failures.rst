@@ -22,3 +22,23 @@ Bit cell and SNM tool
   59 mV apart.
 - **A tracer without interpolation passed every test.** The step fields had their trip points on
   grid lines. The test ``snm-step-3`` puts the trip at 0.41 V, off the grid, with a 2 mV tolerance.
+
+Whole-macro benches
+-------------------
+
+- **read_access reported 16 bit errors on a macro that read correctly.** The bench generator wrote
+  the expected words as Tcl hex literals (0xff), which the ngspice ``compose`` line read as zero.
+  The generator now normalises every word to a decimal integer with ``expr`` before it writes the
+  deck, and the rerun at tt read 40 bits with no error.
+- **A whole-macro cycle cost about 20 CPU seconds, four times the plan's estimate.** The read_access
+  run at tt took 187 CPU seconds for 10 cycles (934 timepoints, 4,421 iterations), and 122 s of
+  that is device evaluation, about 25 ms per Newton iteration. ``.option klu`` cut it to 139 s with
+  identical results. Relaxing reltol to 3e-3 lowered the timepoints but gave 8 bit errors, and a
+  larger trtol moved the access time by 60 ps, so neither is used. A 128-cycle bench therefore
+  costs about half an hour of CPU, over the 20 CPU-minute budget of a checkerboard point.
+- **readwrite and checkerboard stopped with "Timestep too small" on node vdd.** Both stopped about
+  1 ns after a rising edge of a read of row 5 (441 ns into readwrite, 591 ns into checkerboard),
+  at tt. The supplies came through 2 ohm with nothing but device capacitance on the macro side,
+  and the Newton iterations on that node did not converge. A 20 pF decoupling capacitor on each
+  supply after its resistor, as a supply network has, let the same deck run past the point at
+  the same CPU cost. Gear integration also passed it, at 20% more CPU time.

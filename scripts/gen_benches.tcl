@@ -205,8 +205,10 @@ proc harness {title plan} {
     lappend out "* SUPPLIES"
     lappend out "VSUP vsup 0 {vdd}"
     lappend out "RSUP vsup vdd 2"
+    lappend out "CSUP vdd 0 20p"
     lappend out [pwl VASUP vasup [dict get $plan vdda]]
     lappend out "RASUP vasup vdda 2"
+    lappend out "CASUP vdda 0 20p"
     lappend out ""
     lappend out "* INPUT DRIVERS"
     lappend out [pwl VCLK clk_in [dict get $plan clock]]
