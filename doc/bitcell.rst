@@ -359,3 +359,21 @@ ideal steps.
 
 The method follows M. Wieckowski, "Butterflies, Nullclines, and Arrows"
 (2010).
+
+Each test file can be run against an altered copy of the tool
+(``SNM_LIBRARY=copy.tcl tclsh tests/all.tcl``). We ran four copies, each with
+one slip, and every one failed tests:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip in the copy
+     - Tests failed
+   * - The square side taken as the full gap, not half (factor of 2)
+     - 8 of 22
+   * - x - y written as y - x along the grid rows (swapped axis)
+     - 8 of 22
+   * - The larger lobe returned in place of the smaller
+     - 6 of 22
+   * - A crossing placed on the grid point before it, with no interpolation
+     - 1 of 22
