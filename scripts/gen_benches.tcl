@@ -238,6 +238,17 @@ proc tran_line {plan} {
     format ".tran 0.5n %.1fn 0 2n" [dict get $plan stop]
 }
 
+# A transient that stops early (a time step too small) voids the run rather than reading short
+# vectors as data.
+proc finished_check {stop} {
+    set out {}
+    lappend out "let stop_time = time\[length(time) - 1\]"
+    lappend out [format "if stop_time lt %.6gn" [expr {$stop*0.9999}]]
+    lappend out "  echo \"ERROR: the transient stopped at \$&stop_time s, before its end at ${stop}n\""
+    lappend out "end"
+    join $out "\n"
+}
+
 # Bit check over every read: samples each Q at the end of its cycle and counts mismatches.
 proc bit_check {plan} {
     global bits
@@ -355,6 +366,7 @@ foreach {name title period} {
     append text "\n[tran_line $plan]\n\n.control\n"
     append text "[saves $order_nodes]\nrun\n"
     append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+    append text "[finished_check [dict get $plan stop]]\n"
     append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
     append text "[order_check $plan $period]\n"
     append text "[bit_check $plan]\n.endc\n.end"
@@ -367,6 +379,7 @@ set plan [schedule [read_access_list] $period]
 set text [harness "Cambra read access bench: far row, both columns, both data values" $plan]
 append text "\n[tran_line $plan]\n\n.control\n[saves {}]\nrun\n"
 append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+append text "[finished_check [dict get $plan stop]]\n"
 append text "let half = 0.5*v(vsup)\[0\]\nlet access_ns = 0\n"
 foreach index $timed(read_access) {
     set cycle [lindex [dict get $plan cycles] $index]
@@ -393,6 +406,7 @@ set to [format "%.3fn" [expr {[lindex [lindex [dict get $plan cycles] [expr {$la
 set text [harness "Cambra supply current bench: alternating reads and writes at 50 MHz" $plan]
 append text "\n[tran_line $plan]\n\n.control\n[saves {i(vsup) i(vasup)}]\nrun\n"
 append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+append text "[finished_check [dict get $plan stop]]\n"
 append text "meas tran vdd_average avg i(vsup) from=$from to=$to\n"
 append text "meas tran vdda_average avg i(vasup) from=$from to=$to\n"
 append text "let idd_vdd_ua = -vdd_average*1e6\nlet idd_vdda_ua = -vdda_average*1e6\n"
@@ -460,6 +474,7 @@ lappend out ".control"
 lappend out "save i(varray) i(varraya) i(vperi) v(xarr.xcol0.q0) v(xarr.xcol15.q15)"
 lappend out "+ i(vprobea) i(vprobew) i(vprobewb) i(vprober)"
 lappend out "run"
+lappend out [finished_check 2000]
 lappend out "meas tran vdd_array_average avg i(varray) from=1u to=2u"
 lappend out "meas tran vdda_average avg i(varraya) from=1u to=2u"
 lappend out "meas tran periphery_average avg i(vperi) from=1u to=2u"
