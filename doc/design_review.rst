@@ -73,7 +73,8 @@ second reading of the plan. A finding whose part is not built yet has a row in `
      - Each whole-macro bench prints its CPU seconds. Events are kept together in the stimulus and
        only the measured nodes are saved. Planted faults aim at short rows.
      - ``cpu_s`` of ``readwrite``, ``checkerboard``, ``read_access`` and ``supply_current``, and
-       the wall time of a whole CI run.
+       the wall time of a whole CI run. A checkerboard point costs more than the budget, and the
+       own row ``checkerboard_cpu`` in ``signoff/pending`` keeps the figure.
    * - DR8
      - A neighbouring RBL discharging couples about 3.5 fF onto a victim holding 1. With a trip at
        0.65 VDD a false trip at sf, 0 C, 1.08 V is close.

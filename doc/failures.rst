@@ -42,3 +42,13 @@ Whole-macro benches
   and the Newton iterations on that node did not converge. A 20 pF decoupling capacitor on each
   supply after its resistor, as a supply network has, let the same deck run past the point at
   the same CPU cost. Gear integration also passed it, at 20% more CPU time.
+- **With the decoupling in place, the checkerboard at 1.08 V still stopped with "Timestep too
+  small" on node vdd.** In the whole run of ``signoff run signoff/cambra.toml`` it stopped at tt,
+  ss and sf, at 501.8, 542.4 and 502.0 ns, on the reads just after retention, each time while the
+  eight outputs switched. Runs of the tt deck cut at 510 ns stopped at the same 501.79 ns with
+  TMAX at 0.5 ns, gmin at 1e-10, rshunt at 1e10 or device bypass off, so the step size limit was
+  not the cause. Gear integration passed tt, ss, ff and fs but stopped at sf at 591.3 ns, and
+  xmu=0.4 passed tt but stopped at ss at 502.2 ns. A tighter truncation-error control, trtol=2
+  instead of 7, passed the tt point to 510 ns in 803.7 CPU seconds, against 648.1 for the default
+  to 501.8 ns (eight runs sharing the cores), about 22% more per simulated nanosecond. It is now
+  in every whole-macro bench.

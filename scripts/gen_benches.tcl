@@ -199,7 +199,7 @@ proc harness {title plan} {
     lappend out "* KLU cuts the CPU time of a whole-macro run by about a quarter. With the default"
     lappend out "* trtol of 7 the checkerboard at 1.08 V stopped with 'Timestep too small' on the"
     lappend out "* read after retention (tt, ss and sf); trtol=2 takes finer steps there, for about"
-    lappend out "* a quarter more CPU time (doc/failures.rst)."
+    lappend out "* a fifth more CPU time (doc/failures.rst)."
     lappend out ".option klu trtol=2"
     lappend out ".include ../cells/cambra_column.sp"
     lappend out ".include ../cells/cambra_array.sp"
