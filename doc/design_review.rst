@@ -118,5 +118,6 @@ second reading of the plan. A finding whose part is not built yet has a row in `
      - The own row ``function_typical_all_words`` (``readwrite.bits_read`` at least 512) with
        ``function_typical`` (``readwrite.bit_errors`` = 0) at typical. The readwrite deck at tt,
        run by hand on a copy whose PH2 predecoder ignores A4 (so rows 0 to 3 also open rows 8 to
-       11), read 30 of its 512 bits wrong, against 0 for the real decoder. That copy is not kept;
+       11), read 30 of its 512 bits wrong, against 0 for the real decoder, while the checkerboard
+       deck at tt and 1.08 V on the same copy read all 512 bits right. That copy is not kept;
        a planted fault of this kind waits for the planted-fault set in ``signoff/pending``.
