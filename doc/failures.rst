@@ -47,8 +47,11 @@ Whole-macro benches
   ss and sf, at 501.8, 542.4 and 502.0 ns, on the reads just after retention, each time while the
   eight outputs switched. Runs of the tt deck cut at 510 ns stopped at the same 501.79 ns with
   TMAX at 0.5 ns, gmin at 1e-10, rshunt at 1e10 or device bypass off, so the step size limit was
-  not the cause. Gear integration passed tt, ss, ff and fs but stopped at sf at 591.3 ns, and
-  xmu=0.4 passed tt but stopped at ss at 502.2 ns. A tighter truncation-error control, trtol=2
+  not the cause. In decks cut at 620 ns, gear integration got through at tt, ss, ff and fs but
+  stopped at sf at 591.3 ns, and xmu=0.4 got through at tt but stopped at ss at 502.2 ns. A tighter truncation-error control, trtol=2
   instead of 7, passed the tt point to 510 ns in 803.7 CPU seconds, against 648.1 for the default
   to 501.8 ns (eight runs sharing the cores), about 22% more per simulated nanosecond. It is now
-  in every whole-macro bench.
+  in every whole-macro bench, and the whole run of ``make test`` on commit edb8e0a took all ten
+  checkerboard points to their end. Why Newton fails there is not known: the stop came at the
+  same time whatever the step limit, while the eight outputs switched, so trtol=2 may only step
+  round it.
