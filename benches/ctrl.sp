@@ -71,29 +71,33 @@ XDEC AL1 AL2 AL3 AL4 WPH RPH
 + RWLR VDD VSS cambra_decoder
 
 * LOADS
-CPCH PCH_B VSS 100f   ; 48 precharge gates and wire
-CWPH WPH VSS 15f      ; phase wires
-CRPH RPH VSS 15f
-CWEN0 WEN0 VSS 20f    ; 8 write-port stacks and wire
-CWEN1 WEN1 VSS 20f
-CSEL SEL VSS 20f      ; 8 muxes and wire
-CSELB SELB VSS 20f
-CDL0 DL0 VSS 5f
-CDL1 DL1 VSS 5f
-CDL2 DL2 VSS 5f
-CDL3 DL3 VSS 5f
-CDL4 DL4 VSS 5f
-CDL5 DL5 VSS 5f
-CDL6 DL6 VSS 5f
-CDL7 DL7 VSS 5f
-CDLB0 DLB0 VSS 5f
-CDLB1 DLB1 VSS 5f
-CDLB2 DLB2 VSS 5f
-CDLB3 DLB3 VSS 5f
-CDLB4 DLB4 VSS 5f
-CDLB5 DLB5 VSS 5f
-CDLB6 DLB6 VSS 5f
-CDLB7 DLB7 VSS 5f
+* Wires are the macro's own estimates. The gates of the blocks left out of this bench are lumped
+* at about 12 fF/um^2 of thin-oxide gate.
+.include ../cells/cambra.sp
+.include ../cells/cambra_array.sp
+XWIRES AL1 AL2 AL3 AL4 WPH RPH SEL SELB RWLR DO0 DO1 DO2 DO3 DO4 DO5 DO6 DO7 PCH_B WEN0 WEN1
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DLB0 DLB1 DLB2 DLB3 DLB4 DLB5 DLB6 DLB7 VSS cambra_wires
+CPCH PCH_B VSS 80f    ; 48 precharge gates, the earlier lump less its wire
+CWEN0 WEN0 VSS 12f    ; 16 enable gates of 0.50/0.13
+CWEN1 WEN1 VSS 12f
+CSEL SEL VSS 8f       ; 16 mux gates of 0.30/0.13
+CSELB SELB VSS 8f
+CDL0 DL0 VSS 2f      ; 2 data gates of 0.50/0.13
+CDL1 DL1 VSS 2f
+CDL2 DL2 VSS 2f
+CDL3 DL3 VSS 2f
+CDL4 DL4 VSS 2f
+CDL5 DL5 VSS 2f
+CDL6 DL6 VSS 2f
+CDL7 DL7 VSS 2f
+CDLB0 DLB0 VSS 2f
+CDLB1 DLB1 VSS 2f
+CDLB2 DLB2 VSS 2f
+CDLB3 DLB3 VSS 2f
+CDLB4 DLB4 VSS 2f
+CDLB5 DLB5 VSS 2f
+CDLB6 DLB6 VSS 2f
+CDLB7 DLB7 VSS 2f
 
 .subckt out_load Q VDD VSS
 XFF qff Q VSS VDD VDD VSS sg13g2_dfrbpq_1
@@ -108,63 +112,39 @@ XQ5 Q5 VDD VSS out_load
 XQ6 Q6 VDD VSS out_load
 XQ7 Q7 VDD VSS out_load
 
-* Rows 5 and 10 switch and carry their cell gates; the idle rows carry wire only.
-.subckt gates4 WL VSS
-XG0 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG1 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG2 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG3 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends
-.subckt wwl_load WL VSS
-XQ0 WL VSS gates4
-XQ1 WL VSS gates4
-XQ2 WL VSS gates4
-XQ3 WL VSS gates4
-XQ4 WL VSS gates4
-XQ5 WL VSS gates4
-XQ6 WL VSS gates4
-XQ7 WL VSS gates4
-CW WL VSS 20f
-.ends
-.subckt rwl_load WL VSS
-XQ0 WL VSS gates4
-XQ1 WL VSS gates4
-XQ2 WL VSS gates4
-XQ3 WL VSS gates4
-CW WL VSS 20f
-.ends
-XLW5 WWL5 VSS wwl_load
-XLR5 RWL5 VSS rwl_load
-XLW10 WWL10 VSS wwl_load
-XLR10 RWL10 VSS rwl_load
-CW0 WWL0 VSS 20f
-CW1 WWL1 VSS 20f
-CW2 WWL2 VSS 20f
-CW3 WWL3 VSS 20f
-CW4 WWL4 VSS 20f
-CW6 WWL6 VSS 20f
-CW7 WWL7 VSS 20f
-CW8 WWL8 VSS 20f
-CW9 WWL9 VSS 20f
-CW11 WWL11 VSS 20f
-CW12 WWL12 VSS 20f
-CW13 WWL13 VSS 20f
-CW14 WWL14 VSS 20f
-CW15 WWL15 VSS 20f
-CR0 RWL0 VSS 20f
-CR1 RWL1 VSS 20f
-CR2 RWL2 VSS 20f
-CR3 RWL3 VSS 20f
-CR4 RWL4 VSS 20f
-CR6 RWL6 VSS 20f
-CR7 RWL7 VSS 20f
-CR8 RWL8 VSS 20f
-CR9 RWL9 VSS 20f
-CR11 RWL11 VSS 20f
-CR12 RWL12 VSS 20f
-CR13 RWL13 VSS 20f
-CR14 RWL14 VSS 20f
-CR15 RWL15 VSS 20f
+* Rows 5 and 10 switch and carry a row of the cell's own gates; the idle rows carry wire only.
+XLW5 WWL5 VSS cambra_wwl_load
+XLR5 RWL5 VSS cambra_rwl_load
+XLW10 WWL10 VSS cambra_wwl_load
+XLR10 RWL10 VSS cambra_rwl_load
+XIDLEW0 WWL0 VSS cambra_wwl_wire
+XIDLEW1 WWL1 VSS cambra_wwl_wire
+XIDLEW2 WWL2 VSS cambra_wwl_wire
+XIDLEW3 WWL3 VSS cambra_wwl_wire
+XIDLEW4 WWL4 VSS cambra_wwl_wire
+XIDLEW6 WWL6 VSS cambra_wwl_wire
+XIDLEW7 WWL7 VSS cambra_wwl_wire
+XIDLEW8 WWL8 VSS cambra_wwl_wire
+XIDLEW9 WWL9 VSS cambra_wwl_wire
+XIDLEW11 WWL11 VSS cambra_wwl_wire
+XIDLEW12 WWL12 VSS cambra_wwl_wire
+XIDLEW13 WWL13 VSS cambra_wwl_wire
+XIDLEW14 WWL14 VSS cambra_wwl_wire
+XIDLEW15 WWL15 VSS cambra_wwl_wire
+XIDLER0 RWL0 VSS cambra_rwl_wire
+XIDLER1 RWL1 VSS cambra_rwl_wire
+XIDLER2 RWL2 VSS cambra_rwl_wire
+XIDLER3 RWL3 VSS cambra_rwl_wire
+XIDLER4 RWL4 VSS cambra_rwl_wire
+XIDLER6 RWL6 VSS cambra_rwl_wire
+XIDLER7 RWL7 VSS cambra_rwl_wire
+XIDLER8 RWL8 VSS cambra_rwl_wire
+XIDLER9 RWL9 VSS cambra_rwl_wire
+XIDLER11 RWL11 VSS cambra_rwl_wire
+XIDLER12 RWL12 VSS cambra_rwl_wire
+XIDLER13 RWL13 VSS cambra_rwl_wire
+XIDLER14 RWL14 VSS cambra_rwl_wire
+XIDLER15 RWL15 VSS cambra_rwl_wire
 
 * GATE DELAY REFERENCE
 * Three kit inverters at a fanout of four; two of them are the DR1 margin.

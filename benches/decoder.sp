@@ -26,8 +26,12 @@ XGW wg sph sww VDD VSS sg13g2_and2_1
 XGR rg sph swr VDD VSS sg13g2_and2_1
 XBW WPH wg VDD VSS sg13g2_buf_4
 XBR RPH rg VDD VSS sg13g2_buf_4
-CWPH WPH VSS 15f   ; phase wire
-CRPH RPH VSS 15f
+
+* CONTROL WIRES
+* The macro's own estimates. Mux and data nets are not in this bench and are tied off.
+.include ../cells/cambra.sp
+XWIRES A1 A2 A3 A4 WPH RPH VSS VSS RWLR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS cambra_wires
 
 * DECODER
 XDEC A1 A2 A3 A4 WPH RPH
@@ -36,62 +40,40 @@ XDEC A1 A2 A3 A4 WPH RPH
 + RWLR VDEC VSS cambra_decoder
 
 * WORDLINE LOADS
-.subckt gates4 WL VSS
-XG0 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG1 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG2 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG3 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends
-.subckt wwl_load WL VSS
-XQ0 WL VSS gates4
-XQ1 WL VSS gates4
-XQ2 WL VSS gates4
-XQ3 WL VSS gates4
-XQ4 WL VSS gates4
-XQ5 WL VSS gates4
-XQ6 WL VSS gates4
-XQ7 WL VSS gates4
-CW WL VSS 20f
-.ends
-.subckt rwl_load WL VSS
-XQ0 WL VSS gates4
-XQ1 WL VSS gates4
-XQ2 WL VSS gates4
-XQ3 WL VSS gates4
-CW WL VSS 20f
-.ends
-XLW0 WWL0 VSS wwl_load
-XLW1 WWL1 VSS wwl_load
-XLW2 WWL2 VSS wwl_load
-XLW3 WWL3 VSS wwl_load
-XLW4 WWL4 VSS wwl_load
-XLW5 WWL5 VSS wwl_load
-XLW6 WWL6 VSS wwl_load
-XLW7 WWL7 VSS wwl_load
-XLW8 WWL8 VSS wwl_load
-XLW9 WWL9 VSS wwl_load
-XLW10 WWL10 VSS wwl_load
-XLW11 WWL11 VSS wwl_load
-XLW12 WWL12 VSS wwl_load
-XLW13 WWL13 VSS wwl_load
-XLW14 WWL14 VSS wwl_load
-XLW15 WWL15 VSS wwl_load
-XLR0 RWL0 VSS rwl_load
-XLR1 RWL1 VSS rwl_load
-XLR2 RWL2 VSS rwl_load
-XLR3 RWL3 VSS rwl_load
-XLR4 RWL4 VSS rwl_load
-XLR5 RWL5 VSS rwl_load
-XLR6 RWL6 VSS rwl_load
-XLR7 RWL7 VSS rwl_load
-XLR8 RWL8 VSS rwl_load
-XLR9 RWL9 VSS rwl_load
-XLR10 RWL10 VSS rwl_load
-XLR11 RWL11 VSS rwl_load
-XLR12 RWL12 VSS rwl_load
-XLR13 RWL13 VSS rwl_load
-XLR14 RWL14 VSS rwl_load
-XLR15 RWL15 VSS rwl_load
+* Every wordline carries a row of the cell's own gates and its wire, as in the array.
+.include ../cells/cambra_array.sp
+XLW0 WWL0 VSS cambra_wwl_load
+XLW1 WWL1 VSS cambra_wwl_load
+XLW2 WWL2 VSS cambra_wwl_load
+XLW3 WWL3 VSS cambra_wwl_load
+XLW4 WWL4 VSS cambra_wwl_load
+XLW5 WWL5 VSS cambra_wwl_load
+XLW6 WWL6 VSS cambra_wwl_load
+XLW7 WWL7 VSS cambra_wwl_load
+XLW8 WWL8 VSS cambra_wwl_load
+XLW9 WWL9 VSS cambra_wwl_load
+XLW10 WWL10 VSS cambra_wwl_load
+XLW11 WWL11 VSS cambra_wwl_load
+XLW12 WWL12 VSS cambra_wwl_load
+XLW13 WWL13 VSS cambra_wwl_load
+XLW14 WWL14 VSS cambra_wwl_load
+XLW15 WWL15 VSS cambra_wwl_load
+XLR0 RWL0 VSS cambra_rwl_load
+XLR1 RWL1 VSS cambra_rwl_load
+XLR2 RWL2 VSS cambra_rwl_load
+XLR3 RWL3 VSS cambra_rwl_load
+XLR4 RWL4 VSS cambra_rwl_load
+XLR5 RWL5 VSS cambra_rwl_load
+XLR6 RWL6 VSS cambra_rwl_load
+XLR7 RWL7 VSS cambra_rwl_load
+XLR8 RWL8 VSS cambra_rwl_load
+XLR9 RWL9 VSS cambra_rwl_load
+XLR10 RWL10 VSS cambra_rwl_load
+XLR11 RWL11 VSS cambra_rwl_load
+XLR12 RWL12 VSS cambra_rwl_load
+XLR13 RWL13 VSS cambra_rwl_load
+XLR14 RWL14 VSS cambra_rwl_load
+XLR15 RWL15 VSS cambra_rwl_load
 * the control logic's LE NOR and PCH_B gate on the replica
 XLE le_b CLKDUMMY RWLR VDD VSS sg13g2_nor2_1
 XPC pch_b RWLR CLKDUMMY VDD VSS sg13g2_or2_1

@@ -62,8 +62,8 @@ are not rows of the specification.
      - lowest RBL with 15 cells storing 1 and a read of 0
      - 1.20 V
    * - column_couple
-     - lowest RBL of a column holding 1 beside a discharging one
-     - 1.048 V
+     - lowest RBL of a column holding 1 between two discharging ones
+     - 0.986 V
    * - column_mux
      - mux delay into a latch input
      - 91 ps
@@ -71,5 +71,71 @@ are not rows of the specification.
      - column leakage in retention, both supplies
      - 0.30 nA
 
-The column benches have not been run at the other corners yet. The whole-macro rows
+Apart from column_couple (below), the column benches have not been run at the
+other corners yet. The whole-macro rows
 (checkerboard at every corner, read_access at ss) carry the same circuits at every corner.
+
+Read bitline coupling
+---------------------
+
+In a checkerboard row a column that reads 0 sits between two columns that
+both discharge, so its RBL is pulled down through the coupling to both
+neighbours while only its own wire and devices hold it. The column_couple
+bench reads three neighbouring columns at once, the middle one holding 0 and
+both outer ones 1, with every other cell holding 0. Its RBL wires and
+couplings are the array's own subcircuits (``cambra_rbl_wire`` and
+``cambra_rbl_couple`` in ``cells/cambra_array.sp``), and RWL0 carries a row
+of the cell's read feet and its wire. The bench prints the lowest victim RBL
+in the read phase and its margin to the sense trip, found by a DC sweep of
+the read port alone.
+
+The figures below come from ``signoff sim signoff/cambra.toml column_couple
+--corner C`` on the schematic (tt 1.2 V 27 C, sf 1.08 V 0 C, fs 1.08 V 85 C).
+The two other rows were run from a scratch configuration with the same deck
+and only the RBL capacitors changed: the loads the array had before the
+floorplan estimate (6.0 fF to ground, 3.5 fF to each neighbour), and the
+coupling that two RBLs at the minimum Metal2 space of 0.21 um would have
+(6.76 fF to each neighbour). The bench with one aggressor of 3.5 fF and
+10 fF to ground, which this one replaces, gave 1.048 V at tt, 0.956 V at sf
+and 0.938 V at fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RBL loads
+     - Corner
+     - Sense trip (V)
+     - Lowest victim RBL (V)
+     - Margin (V)
+   * - array, 2.14 fF and 2 x 1.29 fF
+     - tt
+     - 0.548
+     - 0.986
+     - 0.438
+   * - array, 2.14 fF and 2 x 1.29 fF
+     - sf
+     - 0.538
+     - 0.905
+     - 0.368
+   * - array, 2.14 fF and 2 x 1.29 fF
+     - fs
+     - 0.459
+     - 0.882
+     - 0.423
+   * - earlier, 6.0 fF and 2 x 3.5 fF
+     - sf
+     - 0.538
+     - 0.793
+     - 0.256
+   * - minimum space, 2.14 fF and 2 x 6.76 fF
+     - sf
+     - 0.538
+     - 0.527
+     - -0.011
+
+The estimate puts neighbouring RBLs 0.96 um apart (doc/control.rst, Wire
+loads). At the minimum Metal2 space with no line between them the victim
+crosses the trip at sf and its sense output starts to rise (0.18 V). The
+drawn column must therefore keep neighbouring RBLs apart or put a supply
+line between them (DR8), and the extracted column must be rerun in this
+bench.

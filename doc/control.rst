@@ -128,104 +128,251 @@ predecode lines settle during the low phase and the phase arrives last.
      - 0.80
      - About 30 fF at a few hundred ps at ss. Sets the standby leakage
 
-Every length is 0.13 um. A WWL carries 32 pass gates (0.15/0.13) and about
-20 fF of wire, an RWL 16 read access gates and its wire.
+Every length is 0.13 um. A WWL carries the two pass gates of each of its 16
+cells and its wire, an RWL the 16 read feet and its wire (see Wire loads).
 
 The replica row is a NAND3 and driver identical to a row's, with its
-predecode inputs tied high, loaded by 32 NMOS gates (0.15/0.13, source and
-drain on VSS) and 20 fF. It is driven by OR(WPH, RPH), built as a NOR with a
-weak series pull-up (0.30 um) and three inverters. That OR only delays the
-replica, so RWLR falls after the last real wordline has passed 10% of VDD.
-The phases rise together with CLK, so the added delay at the rising edge
-costs nothing.
+predecode inputs tied high, loaded like a write wordline: 32 copies of the
+cell's pass gate, with source, drain and bulk on VSS, and the WWL wire. It is
+driven by OR(WPH, RPH), built as a NOR with a weak series pull-up (0.30 um)
+and three inverters. That OR only delays the replica, so RWLR falls after the
+last real wordline has passed 10% of VDD. The phases rise together with CLK,
+so the added delay at the rising edge costs nothing.
+
+The replica copies the write wordline because the row that must close before
+the latches reopen is the written one (DR1). The read edge is still measured
+by ``le_margin_ns`` in the control bench.
+
+Wire loads
+----------
+
+``scripts/gen_macro.tcl`` holds the floorplan and derives every wire load
+from it. The shared part of that script is also sourced by
+``scripts/gen_decoder.tcl``. The gates on a wordline are read from
+``cells/cambra_bitcell.sp`` by the proc ``cell_gates``, which returns every
+device whose gate is on the WWL or RWL port, with its model, width and
+length. It fails when the cell, the port or such a device is missing, when a
+device is not an sg13_lv_nmos or sg13_hv_nmos, or when it carries m=. A
+change of the cell therefore moves the replica load, the array's row loads
+and the bench loads together.
+
+We estimate the pitch of the thick-oxide cell at 5.8 by 1.7 um. Along the
+wordline it holds an NMOS column, the n-well with both pull-ups, a second
+NMOS column with the read foot, and the thin read transistor in a strip
+outside the ThickGateOx. The thick-oxide n-well rules NW.c1 and NW.d1
+(0.62 um each) double the NMOS to PMOS gap of a thin cell. The ThickGateOx
+rules (SG13G2 Layout Rules, section 5.7: 0.27 um over and beside Activ,
+0.34 um beside a gate, 0.86 um width and space) keep the thin read
+transistor from sharing its mid diffusion with the thick foot, so the two
+diffusions are joined in Metal1. Along the bitline the cell is two contacted
+pitches of a 0.45 um gate. The same sums give about 3.6 by 1.1 um for the
+thin-oxide cell, so the loads below also cover the present cell.
+
+The capacitance per um comes from the nominal coefficients in the
+extraction section of the kit's Magic technology file: area and fringe to
+substrate, and same-layer sidewall coupling as value / (space + offset). A
+10 um test extracted with Magic from that file gave 61 aF/um for a lone
+0.20 um Metal2 line, 76 aF/um for a 0.16 um Metal1 line and 228 aF/um
+between Metal2 lines at 0.21 um. The formulas give a little more than the
+extraction, which shields part of the fringe.
+
+- Wordlines run on Metal1 (0.16 um) across 16 cells, two full-length lines
+  per cell height, so each has a quiet neighbour 0.69 um away on both
+  sides, plus 0.66 um of field poly beside each gate.
+- Bitlines and the supplies run on Metal2 (0.20 um) down 16 cells and 2 um
+  into the ports, five lines per cell width, 0.96 um apart. Each RBL is
+  coupled to the RBLs on both sides (see doc/column.rst).
+- Periphery lines run in buses, with a quiet neighbour on one side at twice
+  the minimum space: 180 aF/um on Metal1 or Metal2. Every line starts with
+  16.5 um inside the control block, half the side of its 66 kit cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length (um)
+     - Wire (fF)
+     - Earlier (fF)
+   * - WWL
+     - Metal1 across the array, 32 poly stubs
+     - 92.8
+     - 18.41
+     - 20
+   * - RWL
+     - Metal1 across the array, 16 poly stubs
+     - 92.8
+     - 17.35
+     - 15
+   * - RWLR
+     - the replica carries the WWL wire, then Metal2 to the control
+     - 92.8 + 16.5
+     - 18.41 + 2.96
+     - 20
+   * - RBL to ground, RBL to each neighbour
+     - Metal2 down a column
+     - 29.2
+     - 2.14, 1.29
+     - 6.0, 3.5
+   * - WBL, WBLB
+     - Metal2 down a column
+     - 29.2
+     - 4.72
+     - 8.0
+   * - PCH_B, WEN0, WEN1
+     - Metal1 along the column ports
+     - 109.3
+     - 19.63
+     - 20, 10
+   * - SEL, SELB
+     - Metal1 along the column mux
+     - 109.3
+     - 19.63
+     - none
+   * - DLb, DLBb, DOb
+     - Metal1 to columns 2b and 2b + 1
+     - 16.5 + 5.8 (2b + 1)
+     - 4.01 (bit 0) to 18.59 (bit 7)
+     - 4 (DL, DLB), none (DO)
+   * - WPH, RPH
+     - Metal2 up the decoder, 17 rows
+     - 16.5 + 28.9
+     - 8.13
+     - none
+   * - AL1 to AL4
+     - Metal2 to the decoder foot
+     - 16.5
+     - 2.96
+     - none
+   * - PL0 to PL3, PH0 to PH3
+     - Metal2 up the decoder, inside it
+     - 28.9
+     - 5.18
+     - none
+
+The wordline, bitline and RBL coupling loads are subcircuits in
+``cells/cambra_array.sp`` (``cambra_wwl_wire``, ``cambra_rwl_wire``,
+``cambra_rbl_wire``, ``cambra_rbl_couple``, ``cambra_wbl_wire``), which the
+array uses for its own wires. ``cambra_wwl_load`` and ``cambra_rwl_load`` add
+a row of the cell's gates to the wordline wire, for benches that leave the
+array out. The control nets are in ``cambra_wires`` in ``cells/cambra.sp``,
+and the predecode lines and the replica load are inside the decoder. The
+decoder and control benches include these files, so they carry the same
+loads as the macro. Gates of blocks that the control bench leaves out
+(precharge, write enables, mux and data gates) stay as lumped capacitors in
+that bench.
 
 Results
 -------
 
-Decoder bench, ``signoff sim work/ctrl/dev.toml decoder --corner C`` (all 16
+Decoder bench, ``signoff sim signoff/cambra.toml decoder --corner C`` (all 16
 rows on both phases, every other wordline checked low in every cycle).
 Delays run from the phase at the decoder input to the wordline, both at 50%,
 and transition times from 10% to 90%. The replica lag is the time from the
 selected wordline at 10% to RWLR at 50%, the worst over 32 cycles. The
 standby current is the decoder's own VDD current with every wordline low.
+The tt column comes from the loads above with the present thin-oxide cell.
+The earlier columns were run with 0.15/0.13 gates and 20 fF on every
+wordline and on the replica, and 15 fF on each phase. The earlier ss and ff
+figures were made by the same benches from a development configuration
+(``work/ctrl/dev.toml``). The ss and ff corners have not been rerun with the
+new loads.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - ff
+     - tt, earlier loads
+     - ss, earlier loads
+     - ff, earlier loads
    * - select_errors
      - 0
      - 0
      - 0
+     - 0
    * - WWL delay rise / fall (ns)
+     - 0.152 / 0.179
      - 0.158 / 0.177
      - 0.245 / 0.282
      - 0.117 / 0.128
    * - WWL rise / fall time (ns)
+     - 0.167 / 0.143
      - 0.155 / 0.145
      - 0.223 / 0.208
      - 0.123 / 0.114
    * - RWL delay rise / fall (ns)
+     - 0.140 / 0.164
      - 0.150 / 0.166
      - 0.235 / 0.267
      - 0.110 / 0.120
    * - RWL rise / fall time (ns)
+     - 0.134 / 0.127
      - 0.141 / 0.134
      - 0.194 / 0.192
      - 0.111 / 0.103
    * - replica_lag_ns
+     - 0.126
      - 0.105
      - 0.196
      - 0.068
    * - standby_na
+     - 53
      - 49
      - 31
      - 348
 
-Control and decoder bench, ``signoff sim work/ctrl/dev.toml ctrl --corner C``
+Control and decoder bench, ``signoff sim signoff/cambra.toml ctrl --corner C``
 (write, read, write, with every input moving 0.1 ns after the rising edge).
 ``le_margin_ns`` runs from the last wordline at 10% of VDD to the first move
 of a latch output or PCH_B after CLK falls, the worst of the three falling
 edges. ``two_gates_ns`` is two fanout-of-four kit inverter delays in the same
 run, which the margin must exceed. ``hold_margin_ns`` runs from the latch
-gates at 50% to the first data edge at a latch D pin.
+gates at 50% to the first data edge at a latch D pin. The earlier columns
+had 0.15/0.13 gates and 20 fF on the switching wordlines, and 15 to 20 fF
+lumps on WPH, RPH, SEL and SELB.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - ff
+     - tt, earlier loads
+     - ss, earlier loads
+     - ff, earlier loads
    * - function_errors
      - 0
      - 0
      - 0
+     - 0
    * - le_margin_ns
-     - 0.306
+     - 0.315
+     - 0.307
      - 0.523
      - 0.197
    * - two_gates_ns
-     - 0.157
+     - 0.156
+     - 0.156
      - 0.244
      - 0.113
    * - hold_margin_ns
-     - 0.070
+     - 0.069
+     - 0.068
      - 0.059
      - 0.077
    * - clk_to_rph_ns
-     - 0.234
+     - 0.228
+     - 0.233
      - 0.367
      - 0.168
    * - clk_to_rwl_ns
+     - 0.381
      - 0.392
      - 0.622
      - 0.281
 
-The sf and fs corners were not run for these two benches.
+The sf and fs corners were not run for these two benches, and neither bench
+has been run with a thick-oxide cell.
 
 Building the netlist
 --------------------

@@ -4,6 +4,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root cells cambra_decoder.sp]
 
+# Floorplan, wire loads and the cell's wordline devices come from the macro generator.
+source [file join $root scripts gen_macro.tcl]
+
 # DEVICE SIZES
 set l 0.13u
 array set size {
@@ -15,9 +18,7 @@ array set size {
     or_inv_p 0.84u  or_inv_n 0.42u
     row_nand_p 0.42u  row_nand_n 0.74u
     drv_p 1.50u  drv_n 0.80u
-    load_n 0.15u
 }
-set wire_cap 20f
 
 set lines {}
 
@@ -87,6 +88,14 @@ foreach {group high low} {L A2 A1 H A4 A3} {
     }
 }
 
+# PREDECODE WIRES
+lappend lines "" "* PREDECODE WIRES"
+foreach group {L H} {
+    foreach k [range 4] {
+        lappend lines "CP$group$k P$group$k VSS [fF $load(predecode)]"
+    }
+}
+
 # ROWS
 # Row r is A4 A3 A2 A1, so its low predecode line is r mod 4.
 foreach r [range 16] {
@@ -109,10 +118,12 @@ inverter ORD0 PHASEB PHASED0 $size(or_dly_p) $size(or_dly_n) "delay stage"
 inverter ORD1 PHASED0 PHASED1 $size(or_dly_p) $size(or_dly_n)
 inverter ORI PHASED1 PHASE $size(or_inv_p) $size(or_inv_n) "one row NAND3 input"
 row RR PHASE VDD VDD RWLR
-foreach k [range 32] {
-    device nmos RL$k VSS RWLR VSS $size(load_n) [expr {$k == 0 ? "32 pass-gate loads, as on a write wordline" : ""}]
-}
-lappend lines "CRW RWLR VSS $wire_cap   ; wordline wire estimate"
+
+# The replica carries a write wordline's load, taken from the cell's own devices on WWL, because
+# the row that must close before the latches reopen is the written one.
+lappend lines "" "* REPLICA LOAD"
+lappend lines {*}[row_gate_lines WWL RWLR RL]
+lappend lines "CRW RWLR VSS [fF $load(wwl)]"
 lappend lines ".ends"
 
 set chan [open $out w]

@@ -4,17 +4,179 @@
 set rows 16
 set columns 16
 set bits 8
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# FLOORPLAN (um)
+# Pitch of the thick-oxide cell, estimated from the kit's layout rules until the cell is drawn.
+# Along the wordline the cell holds an NMOS column, the n-well with both pull-ups, a second NMOS
+# column with the read foot, and the thin read transistor in a strip outside the ThickGateOx. The
+# thick-oxide n-well rules (NW.c1, NW.d1, 0.62 each) double the NMOS to PMOS gap of a thin cell, and
+# the ThickGateOx rules of the SG13G2 Layout Rules, section 5.7 (0.27 over and beside Activ, 0.34
+# beside a gate, 0.86 width and space), keep the thin read transistor from sharing its mid
+# diffusion with the thick foot, so the two diffusions are joined in Metal1. Summed, 0.105 + 0.30 +
+# 1.24 + 0.90 + 1.24 + 0.30 + 0.21 + 0.60 + 0.27 + 0.675 = 5.84. Along the bitline the cell is two
+# contacted pitches of a 0.45 um gate (0.45 + 2 x 0.11 + 0.16). The same sums give about 3.6 by
+# 1.1 um for the thin-oxide cell, so these loads also cover it.
+set cell_width 5.8
+set cell_height 1.7
+set array_width [expr {$columns * $cell_width}]
+set array_height [expr {$rows * $cell_height}]
+set decoder_height [expr {($rows + 1) * $cell_height}]   ;# 16 rows and the replica row
+set control_lead 16.5   ;# half the side of the control block, 66 kit cells in about 33 x 33 um
+set bitline_lead 2.0    ;# from the last cell into the read and write ports
+set poly_per_gate 0.66  ;# field poly beside each gate on a wordline, two endcaps and a contact pad
+
+# Full-length lines in the array: WWL and RWL on Metal1 across a row, and WBL, WBLB, RBL, VDDA and
+# VSS on Metal2 down a column, evenly spread over the pitch.
+set metal1_width 0.16
+set metal2_width 0.20
+set poly_width 0.13
+set array_metal1_space [expr {$cell_height / 2 - $metal1_width}]
+set array_metal2_space [expr {$cell_width / 5 - $metal2_width}]
+# Periphery lines run in buses, each with a quiet neighbour on one side at twice the minimum space.
+set bus_metal1_space 0.36
+set bus_metal2_space 0.42
+
+# WIRE CAPACITANCE (aF/um^2, aF/um)
+# Nominal coefficients of the kit's Magic technology file, extraction section: area and fringe to
+# substrate, and same-layer sidewall coupling as value / (space + offset), the form that Magic
+# extracts. A 10 um test in Magic with this file gave 61 aF/um for a lone 0.20 um Metal2 line,
+# 76 aF/um for a 0.16 um Metal1 line and 228 aF/um between Metal2 lines at 0.21 um.
+array set area_cap {metal1 35.015 metal2 18.180 poly 87.433}
+array set fringe_cap {metal1 39.585 metal2 34.798 poly 44.537}
+array set side_cap {metal1 28.735 metal2 40.981}
+array set side_offset {metal1 -0.057 metal2 -0.033}
+
+proc ground_cap {layer width length} {
+    global area_cap fringe_cap
+    return [expr {($area_cap($layer) * $width + 2 * $fringe_cap($layer)) * $length * 1e-3}]
+}
+
+proc couple_cap {layer space length} {
+    global side_cap side_offset
+    return [expr {$side_cap($layer) / ($space + $side_offset($layer)) * $length * 1e-3}]
+}
+
+# Wire on a line with quiet neighbours on the given number of sides, in fF.
+proc line_cap {layer length space sides} {
+    global metal1_width metal2_width
+    set width [set ${layer}_width]
+    return [expr {[ground_cap $layer $width $length] + $sides * [couple_cap $layer $space $length]}]
+}
+
+proc bus_cap {layer length} {
+    global bus_metal1_space bus_metal2_space
+    return [line_cap $layer $length [set bus_${layer}_space] 1]
+}
+
+# CELL DEVICES ON A WORDLINE
+# Every device of cambra_bitcell whose gate is on the given port, as {name model w l}. Fails when
+# the cell, the port or such a device is missing, so that no load falls back to a guess.
+proc cell_gates {port {path ""}} {
+    global root
+    if {$path eq ""} {set path [file join $root cells cambra_bitcell.sp]}
+    if {![file readable $path]} {error "cell_gates: cannot read $path"}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line ";$"] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {$lines eq ""} {error "cell_gates: continuation before any line in $path"}
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set ports {}
+    set inside 0
+    set gates {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt" && [lindex $words 1] eq "cambra_bitcell"} {
+            set ports [lrange $words 2 end]
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {$key eq ".ends"} break
+        if {[string toupper [string index $key 0]] ne "X" || [llength $words] < 6} continue
+        if {[lindex $words 2] ne $port} continue
+        set model [lindex $words 5]
+        array unset param
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> name value]} {set param([string tolower $name]) $value}
+        }
+        if {![info exists param(w)] || ![info exists param(l)]} {
+            error "cell_gates: [lindex $words 0] on $port has no w or l in $path"
+        }
+        if {[info exists param(m)] && $param(m) ne "1"} {
+            error "cell_gates: [lindex $words 0] on $port has m=$param(m), which the loads do not copy"
+        }
+        if {![regexp {^sg13_(lv|hv)_nmos$} $model]} {
+            error "cell_gates: [lindex $words 0] on $port is $model, expected sg13_lv_nmos or sg13_hv_nmos"
+        }
+        lappend gates [list [lindex $words 0] $model $param(w) $param(l)]
+    }
+    if {$ports eq ""} {error "cell_gates: no .subckt cambra_bitcell in $path"}
+    if {$port ni $ports} {error "cell_gates: cambra_bitcell has no port $port in $path"}
+    if {$gates eq ""} {error "cell_gates: no device of cambra_bitcell is gated by $port in $path"}
+    return $gates
+}
+
+# A row of cells as its wordline sees it: each gate repeated per cell, source, drain and bulk on
+# VSS, so that the channel inverts under the whole gate as a pass gate's does with a low node.
+proc row_gate_lines {port node prefix {path ""}} {
+    global columns
+    set lines {}
+    set k 0
+    for {set c 0} {$c < $columns} {incr c} {
+        foreach gate [cell_gates $port $path] {
+            lassign $gate name model w l
+            lappend lines [format "X%s%-3d VSS %s VSS VSS %s w=%s l=%s" $prefix $k $node $model $w $l]
+            incr k
+        }
+    }
+    return $lines
+}
 
 # WIRE LOADS (fF)
-# Estimates until the column is drawn: Metal2 bitlines over 16 cells, Metal1/poly wordlines over 16 cells.
-set load(rbl) 6.0
-set load(rbl_couple) 3.5
-set load(wbl) 8.0
-set load(wwl) 20.0
-set load(rwl) 15.0
-set load(pch_b) 20.0
-set load(wen) 10.0
-set load(data) 4.0
+proc wordline_cap {port} {
+    global array_width array_metal1_space poly_width columns poly_per_gate
+    set gates [expr {$columns * [llength [cell_gates $port]]}]
+    return [expr {[line_cap metal1 $array_width $array_metal1_space 2] \
+        + [ground_cap poly $poly_width [expr {$gates * $poly_per_gate}]]}]
+}
+
+set bitline_length [expr {$array_height + $bitline_lead}]
+set periphery_length [expr {$control_lead + $array_width}]
+set load(wwl) [wordline_cap WWL]
+set load(rwl) [wordline_cap RWL]
+set load(rbl) [ground_cap metal2 $metal2_width $bitline_length]
+set load(rbl_couple) [couple_cap metal2 $array_metal2_space $bitline_length]
+set load(wbl) [line_cap metal2 $bitline_length $array_metal2_space 2]
+set load(pch_b) [bus_cap metal1 $periphery_length]
+set load(wen) [bus_cap metal1 $periphery_length]
+set load(sel) [bus_cap metal1 $periphery_length]
+set load(phase) [bus_cap metal2 [expr {$control_lead + $decoder_height}]]
+set load(address) [bus_cap metal2 $control_lead]
+set load(predecode) [bus_cap metal2 $decoder_height]
+set load(replica_lead) [bus_cap metal2 $control_lead]
+for {set b 0} {$b < $bits} {incr b} {
+    set load(data$b) [bus_cap metal1 [expr {$control_lead + (2 * $b + 1) * $cell_width}]]
+}
+
+proc fF {value} {
+    return [format %.2ff $value]
+}
+
+# The part above is shared with gen_decoder.tcl; the rest only runs from the command line.
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
 proc range {prefix count} {
     set names {}
@@ -36,8 +198,6 @@ proc wrap {words} {
     return [join $lines "\n"]
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
 # ARRAY
 set out {}
 lappend out "* Generated by scripts/gen_macro.tcl; edit the script, not this file."
@@ -54,31 +214,50 @@ for {set c 0} {$c < $columns} {incr c} {
 lappend out ""
 lappend out "* BITLINE WIRE LOADS"
 for {set c 0} {$c < $columns} {incr c} {
-    lappend out "CRBL$c RBL$c VSS $load(rbl)f"
-    lappend out "CWBL$c WBL$c VSS $load(wbl)f"
-    lappend out "CWBLB$c WBLB$c VSS $load(wbl)f"
+    lappend out "XRBLW$c RBL$c VSS cambra_rbl_wire"
+    lappend out "XWBLW$c WBL$c VSS cambra_wbl_wire"
+    lappend out "XWBLBW$c WBLB$c VSS cambra_wbl_wire"
 }
 lappend out ""
 lappend out "* RBL COUPLING"
 for {set c 0} {$c < $columns - 1} {incr c} {
-    lappend out "CRBLX$c RBL$c RBL[expr {$c + 1}] $load(rbl_couple)f"
+    lappend out "XRBLX$c RBL$c RBL[expr {$c + 1}] cambra_rbl_couple"
 }
 lappend out ""
 lappend out "* WORDLINE WIRE LOADS"
 for {set r 0} {$r < $rows} {incr r} {
-    lappend out "CWWL$r WWL$r VSS $load(wwl)f"
-    lappend out "CRWL$r RWL$r VSS $load(rwl)f"
-}
-lappend out ""
-lappend out "* CONTROL WIRE LOADS"
-lappend out "CPCH PCH_B VSS $load(pch_b)f"
-lappend out "CWEN0 WEN0 VSS $load(wen)f"
-lappend out "CWEN1 WEN1 VSS $load(wen)f"
-for {set b 0} {$b < $bits} {incr b} {
-    lappend out "CD$b D$b VSS $load(data)f"
-    lappend out "CDB$b DB$b VSS $load(data)f"
+    lappend out "XWWLW$r WWL$r VSS cambra_wwl_wire"
+    lappend out "XRWLW$r RWL$r VSS cambra_rwl_wire"
 }
 lappend out ".ends"
+
+# Loads of the array as seen from outside, for benches that leave the array out. The array
+# uses the same subcircuits for its own wires.
+lappend out ""
+lappend out "* WIRES"
+lappend out ".subckt cambra_rbl_wire RBL VSS"
+lappend out "C0 RBL VSS [fF $load(rbl)]"
+lappend out ".ends"
+lappend out ".subckt cambra_rbl_couple RBLA RBLB"
+lappend out "C0 RBLA RBLB [fF $load(rbl_couple)]"
+lappend out ".ends"
+lappend out ".subckt cambra_wbl_wire WBL VSS"
+lappend out "C0 WBL VSS [fF $load(wbl)]"
+lappend out ".ends"
+lappend out ".subckt cambra_wwl_wire WL VSS"
+lappend out "C0 WL VSS [fF $load(wwl)]"
+lappend out ".ends"
+lappend out ".subckt cambra_rwl_wire WL VSS"
+lappend out "C0 WL VSS [fF $load(rwl)]"
+lappend out ".ends"
+lappend out ""
+lappend out "* ROW LOADS"
+foreach {port name} {WWL cambra_wwl_load RWL cambra_rwl_load} {
+    lappend out ".subckt $name WL VSS"
+    lappend out {*}[row_gate_lines $port WL G]
+    lappend out "XW WL VSS [string map {_load _wire} $name]"
+    lappend out ".ends"
+}
 set file [open [file join $root cells cambra_array.sp] w]
 puts $file [join $out "\n"]
 close $file
@@ -104,6 +283,36 @@ lappend out ""
 lappend out "* COLUMN MUX"
 for {set b 0} {$b < $bits} {incr b} {
     lappend out "XMUX$b SO[expr {2 * $b}] SO[expr {2 * $b + 1}] SEL SELB DO$b VDD VSS cambra_colmux"
+}
+lappend out ""
+lappend out "* CONTROL WIRE LOADS"
+set control_nets [concat AL1 AL2 AL3 AL4 WPH RPH SEL SELB RWLR [range DO $bits] PCH_B WEN0 WEN1 \
+    [range DL $bits] [range DLB $bits]]
+lappend out [wrap [concat XWIRES $control_nets VSS cambra_wires]]
+lappend out ".ends"
+
+# Every wire from the control to the blocks it drives and back. The array carries its bitlines and
+# wordlines, and the decoder its predecode lines and the replica wordline.
+lappend out ""
+lappend out "* WIRES"
+lappend out [wrap [concat .subckt cambra_wires $control_nets VSS]]
+foreach a {AL1 AL2 AL3 AL4} {
+    lappend out "C$a $a VSS [fF $load(address)]"
+}
+lappend out "CWPH WPH VSS [fF $load(phase)]"
+lappend out "CRPH RPH VSS [fF $load(phase)]"
+lappend out "CSEL SEL VSS [fF $load(sel)]"
+lappend out "CSELB SELB VSS [fF $load(sel)]"
+lappend out "CRWLR RWLR VSS [fF $load(replica_lead)]"
+for {set b 0} {$b < $bits} {incr b} {
+    lappend out "CDO$b DO$b VSS [fF $load(data$b)]"
+}
+lappend out "CPCH PCH_B VSS [fF $load(pch_b)]"
+lappend out "CWEN0 WEN0 VSS [fF $load(wen)]"
+lappend out "CWEN1 WEN1 VSS [fF $load(wen)]"
+for {set b 0} {$b < $bits} {incr b} {
+    lappend out "CDL$b DL$b VSS [fF $load(data$b)]"
+    lappend out "CDLB$b DLB$b VSS [fF $load(data$b)]"
 }
 lappend out ".ends"
 set file [open [file join $root cells cambra.sp] w]
