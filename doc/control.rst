@@ -262,6 +262,15 @@ loads as the macro. Gates of blocks that the control bench leaves out
 (precharge, write enables, mux and data gates) stay as lumped capacitors in
 that bench.
 
+The new loads move the read access. ``signoff sim signoff/cambra.toml
+read_access --corner tt`` (typical models at 1.08 V) gave 1.833 ns at 0 C
+and 1.786 ns at 85 C, against 1.510 ns and 1.487 ns for the same deck on the
+netlists before the floorplan estimate (run from a scratch configuration).
+The slowest bit is now bit 7, whose DO line runs about 104 um from its mux to
+the output latch in the control block (18.6 fF), and each bit is about
+50 ps slower than the one before. Bit 0 became about 70 ps faster, because
+its RBL carries less wire. The ss corner has not been rerun.
+
 Results
 -------
 
