@@ -229,15 +229,25 @@ extraction, which shields part of the fringe.
      - 109.3
      - 19.63
      - none
-   * - DLb, DLBb, DOb
+   * - DLb, DLBb
      - Metal1 to columns 2b and 2b + 1
      - 16.5 + 5.8 (2b + 1)
      - 4.01 (bit 0) to 18.59 (bit 7)
-     - 4 (DL, DLB), none (DO)
-   * - WPH, RPH
+     - 4
+   * - DOb
+     - Metal1 from the mux to its output latch, placed beside it
+     - 11.6
+     - 2.08
+     - none
+   * - WPH
      - Metal2 up the decoder, 17 rows
      - 16.5 + 28.9
      - 8.13
+     - none
+   * - RPH
+     - as WPH, and Metal1 along the foot of the array to the output latches
+     - 16.5 + 28.9 + 92.8
+     - 24.80
      - none
    * - AL1 to AL4
      - Metal2 to the decoder foot

@@ -55,3 +55,12 @@ Whole-macro benches
   checkerboard points to their end. Why Newton fails there is not known: the stop came at the
   same time whatever the step limit, while the eight outputs switched, so trtol=2 may only step
   round it.
+- **The stop that trtol=2 stepped round came from the bench, not the macro.** The eight load flops
+  of the bench and its fifteen input buffers hung on the 2-ohm supply that fed the macro, and the
+  flops all switched inside one oversized step on the first read where every output rose. The
+  bit-counting benches (readwrite, checkerboard, supply_current) now drive each input from a PWL
+  source behind 1 kohm (CLK) or 2 kohm, the output resistance of the kit buffers they replace, and
+  load each Q with a kit inverter input and 10 fF on a bench supply of its own. The read access
+  bench keeps its kit buffers and flops, on that separate bench supply. With the default trtol the
+  checkerboard deck, run by ``signoff sim`` at tt and 1.08 V from a scratch configuration, ran to
+  its end with 512 bits and no error, in 935.7 CPU seconds with other runs sharing the cores.

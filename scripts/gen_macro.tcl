@@ -171,6 +171,12 @@ for {set b 0} {$b < $bits} {incr b} {
     set load(data$b) [bus_cap metal1 [expr {$control_lead + (2 * $b + 1) * $cell_width}]]
 }
 
+# Each output latch is placed beside its mux at the foot of its column pair, so DO is short and the
+# latch, not the mux, drives the line to Q. RPH then also runs along the foot of the array to the
+# eight output latches.
+set load(dout) [bus_cap metal1 [expr {2 * $cell_width}]]
+set load(read_phase) [expr {$load(phase) + [bus_cap metal1 $array_width]}]
+
 proc fF {value} {
     return [format %.2ff $value]
 }
@@ -300,12 +306,12 @@ foreach a {AL1 AL2 AL3 AL4} {
     lappend out "C$a $a VSS [fF $load(address)]"
 }
 lappend out "CWPH WPH VSS [fF $load(phase)]"
-lappend out "CRPH RPH VSS [fF $load(phase)]"
+lappend out "CRPH RPH VSS [fF $load(read_phase)]"
 lappend out "CSEL SEL VSS [fF $load(sel)]"
 lappend out "CSELB SELB VSS [fF $load(sel)]"
 lappend out "CRWLR RWLR VSS [fF $load(replica_lead)]"
 for {set b 0} {$b < $bits} {incr b} {
-    lappend out "CDO$b DO$b VSS [fF $load(data$b)]"
+    lappend out "CDO$b DO$b VSS [fF $load(dout)]"
 }
 lappend out "CPCH PCH_B VSS [fF $load(pch_b)]"
 lappend out "CWEN0 WEN0 VSS [fF $load(wen)]"
