@@ -272,14 +272,17 @@ loads as the macro. Gates of blocks that the control bench leaves out
 (precharge, write enables, mux and data gates) stay as lumped capacitors in
 that bench.
 
-The new loads move the read access. ``signoff sim signoff/cambra.toml
-read_access --corner tt`` (typical models at 1.08 V) gave 1.833 ns at 0 C
-and 1.786 ns at 85 C, against 1.510 ns and 1.487 ns for the same deck on the
-netlists before the floorplan estimate (run from a scratch configuration).
-The slowest bit is now bit 7, whose DO line runs about 104 um from its mux to
-the output latch in the control block (18.6 fF), and each bit is about
-50 ps slower than the one before. Bit 0 became about 70 ps faster, because
-its RBL carries less wire. The ss corner has not been rerun.
+The new loads move the read access. With the output latches in the control
+block, ``signoff sim signoff/cambra.toml read_access --corner tt`` (typical
+models at 1.08 V, on the thin-oxide cell) gave 1.833 ns at 0 C and 1.786 ns
+at 85 C, against 1.510 ns and 1.487 ns for the netlists before the floorplan
+estimate. The slowest bit was bit 7, whose DO line ran about 104 um from its
+mux to its latch (18.6 fF), because the transmission-gate mux driven by the
+small sense inverter is a weak source for a long line. We moved each output
+latch beside its mux, so that DO is about two cell widths long and the kit
+latch drives the line to Q. RPH then also runs along the foot of the array.
+The same command then gave 1.543 ns at 0 C and 1.536 ns at 85 C, with the
+read access bench at trtol=0.5 (doc/simulation.rst).
 
 Results
 -------
