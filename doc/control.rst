@@ -275,8 +275,8 @@ that bench.
 The new loads move the read access. With the output latches in the control
 block, ``signoff sim signoff/cambra.toml read_access --corner tt`` (typical
 models at 1.08 V, on the thin-oxide cell) gave 1.833 ns at 0 C and 1.786 ns
-at 85 C, against 1.510 ns and 1.487 ns for the earlier netlists and trtol=2 deck
-estimate. The slowest bit was bit 7, whose DO line ran about 104 um from its
+at 85 C, against 1.510 ns and 1.487 ns for the earlier netlists and the
+trtol=2 deck. The slowest bit was bit 7, whose DO line ran about 104 um from its
 mux to its latch (18.6 fF), because the transmission-gate mux driven by the
 small sense inverter is a weak source for a long line. We moved each output
 latch beside its mux, so that DO is about two cell widths long and the kit
