@@ -11,7 +11,7 @@ GENERATED := cells/cambra_column.sp cells/cambra_decoder.sp cells/cambra_array.s
 	benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
 	benches/supply_current.sp benches/leakage.sp
 
-.PHONY: all ctrl generated check-generated test tool-tests signoff typical clean
+.PHONY: all ctrl generated check-generated test tool-tests signoff typical crossings clean
 
 all: ctrl check-generated
 
@@ -50,6 +50,11 @@ test: tool-tests signoff
 # Main job: the typical write and read of all 32 words.
 typical: ctrl
 	signoff sim signoff/cambra.toml readwrite --corner tt
+
+# Outside CI: each block's shortest bench at the crossings of the specified supply and
+# temperature ends, two runs at once. Results in build/crossings.
+crossings: ctrl
+	$(TCLSH) scripts/crossings.tcl
 
 clean:
 	rm -rf build
