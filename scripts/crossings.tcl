@@ -264,14 +264,16 @@ proc add_run {block bench process corner temp vdd {config_path ""} {note ""}} {
     }
     set suffix [expr {$corner eq $process ? "" : "_[string range $corner [string length $process]+1 end]"}]
     set name [label $process $temp $vdd $suffix]
-    set corner_entry [dict get $::corner_table $process]
-    set vret [dict get $corner_entry params vret]
     set arguments [list $config_path $bench --corner $corner --at temp=$temp --at vdd=$vdd \
         -j 1 --out $::top/runs/$bench/$name]
     if {$bench in $::nominal_only} {
         lappend arguments --samples 0
     }
-    set point [dict create process $process temp $temp vdd $vdd vret $vret]
+    set point [dict create process $process temp $temp vdd $vdd]
+    set corner_entry [dict get $::corner_table $process]
+    if {[dict exists $corner_entry params]} {
+        set point [dict merge [dict get $corner_entry params] $point]
+    }
     lappend ::runs [dict create index [llength $::runs] block $block bench $bench name $name corner $corner \
         point $point arguments $arguments log $::top/logs/$bench.$name.log note $note]
 }
@@ -583,7 +585,11 @@ foreach run $results {
         }
     }
     if {[llength $failures] > 0} {
-        lappend failures {*}[complaints $run [read_file [run_log $run]]]
+        foreach complaint [complaints $run [read_file [run_log $run]]] {
+            if {[string first $complaint [join $failures "; "]] < 0} {
+                lappend failures $complaint
+            }
+        }
         set verdict fail
     } elseif {[llength $checks] > 0} {
         set verdict pass
@@ -711,7 +717,7 @@ foreach {block benches} $blocks {
         if {[llength $checks] > 0} {
             puts $channel "Checks: [rst_cell [join $checks {; }]]."
         } else {
-            puts $channel "No row or bench check applies, so each run is only shown to finish."
+            puts $channel "No row or bench check applies to these figures."
         }
         puts $channel ""
         puts $channel ".. list-table::"
@@ -735,6 +741,9 @@ foreach {block benches} $blocks {
             }
             if {[llength [dict get $run failures]] > 0} {
                 append result ": [join [dict get $run failures] {; }]"
+            }
+            if {[dict get $run source] eq "log" && [dict size $figures] > 0} {
+                append result " (figures read from the log of the failed run)"
             }
             if {[dict get $run note] ne ""} {
                 append result " ([dict get $run note])"
