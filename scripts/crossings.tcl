@@ -625,9 +625,16 @@ proc csv_field {text} {
     return $text
 }
 
-proc rst_cell {text} {
-    # Keep a cell on one line so that the list-table stays valid.
+proc rst_text {text} {
     return [string map {"\n" " " "*" "\\*" "`" "'" "|" "/"} $text]
+}
+
+proc csv_row {cells} {
+    set row {}
+    foreach cell $cells {
+        lappend row [csv_field [rst_text $cell]]
+    }
+    return [join $row ", "]
 }
 
 set commit [string trim [exec git rev-parse --short HEAD]]
@@ -663,15 +670,9 @@ puts $channel "Written by scripts/crossings.tcl (make crossings) on commit $comm
 puts $channel [format "%d runs, %.0f CPU s, %.0f s wall, at most %d at once." \
     [llength $judged] $cpu_total $wall $parallel]
 puts $channel ""
-puts $channel ".. list-table::"
-puts $channel "   :header-rows: 1"
+puts $channel ".. csv-table::"
+puts $channel "   :header: Bench, Runs, Pass, Fail, No check, CPU s"
 puts $channel ""
-puts $channel "   * - Bench"
-puts $channel "     - Runs"
-puts $channel "     - Pass"
-puts $channel "     - Fail"
-puts $channel "     - No check"
-puts $channel "     - CPU s"
 foreach {block benches} $blocks {
     foreach bench $benches {
         set counts [dict create pass 0 fail 0 ran 0]
@@ -683,12 +684,7 @@ foreach {block benches} $blocks {
             incr count
             set seconds [expr {$seconds + [dict get $run cpu]}]
         }
-        puts $channel "   * - $bench"
-        puts $channel "     - $count"
-        foreach key {pass fail ran} {
-            puts $channel "     - [dict get $counts $key]"
-        }
-        puts $channel "     - [format %.0f $seconds]"
+        puts $channel "   [csv_row [list $bench $count {*}[dict values $counts] [format %.0f $seconds]]]"
     }
 }
 foreach {block benches} $blocks {
@@ -715,25 +711,19 @@ foreach {block benches} $blocks {
         puts $channel [string repeat "~" [string length "$bench ($block)"]]
         puts $channel ""
         if {[llength $checks] > 0} {
-            puts $channel "Checks: [rst_cell [join $checks {; }]]."
+            puts $channel "Checks: [rst_text [join $checks {; }]]."
         } else {
             puts $channel "No row or bench check applies to these figures."
         }
         puts $channel ""
-        puts $channel ".. list-table::"
-        puts $channel "   :header-rows: 1"
+        puts $channel ".. csv-table::"
+        puts $channel "   :header: [csv_row [list Crossing {*}$names Result]]"
         puts $channel ""
-        puts $channel "   * - Crossing"
-        foreach name $names {
-            puts $channel "     - [rst_cell $name]"
-        }
-        puts $channel "     - Result"
         foreach run $bench_runs {
-            puts $channel "   * - [rst_cell [crossing_text $run]]"
+            set cells [list [crossing_text $run]]
             set figures [dict get $run figures]
             foreach name $names {
-                set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "not printed"}]
-                puts $channel "     - [rst_cell $value]"
+                lappend cells [expr {[dict exists $figures $name] ? [dict get $figures $name] : "not printed"}]
             }
             set result [dict get $run verdict]
             if {$result eq "ran"} {
@@ -748,7 +738,8 @@ foreach {block benches} $blocks {
             if {[dict get $run note] ne ""} {
                 append result " ([dict get $run note])"
             }
-            puts $channel "     - [rst_cell $result]"
+            lappend cells $result
+            puts $channel "   [csv_row $cells]"
         }
     }
 }
