@@ -71,9 +71,9 @@ are not rows of the specification.
      - column leakage in retention, both supplies
      - 0.30 nA
 
-Apart from column_couple (below), the column benches have not been run at the
-other corners yet. The whole-macro rows
-(checkerboard at every corner, read_access at ss) carry the same circuits at every corner.
+The column benches run at the corner crossings of ``make crossings``, whose results are in
+``doc/crossings.rst``. The whole-macro rows (checkerboard at every corner, read_access at ss)
+carry the same circuits at every corner.
 
 Read bitline coupling
 ---------------------

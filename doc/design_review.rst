@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below came with a failing case. The table keeps the case, its severity, the fix and the
-test or run that covers it. Findings DR1 to DR10 come from the first review, and R2.1 and R2.2 from a
-second reading of the plan. A finding whose part is not built yet has a row in ``signoff/pending``.
+test or run that covers it. Findings DR1 to DR10 come from the first review, R2.1 and R2.2 from a
+second reading of the plan, R3.1 to R3.8 from the review of the first cut and R4.1 to R4.4 from
+the review of the thick-oxide storage core. A finding whose part is not built yet has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,11 @@ second reading of the plan. A finding whose part is not built yet has a row in `
      - LE = NOR(CLK, RWLR). The latches reopen and the precharge turns on only after a replica
        wordline, driven through the same NAND3 and inverter and loaded like a real one, has fallen.
      - ``readwrite`` and ``checkerboard`` launch inputs 0.1 ns after each rising edge, invert D
-       within each A[0] pair and toggle A[0] every cycle, with one pass in descending order. Both
-       print ``le_margin_ns``, the time from the open wordline's 10% fall to the first move of
-       PCH_B or of a latch output.
+       within each A[0] pair and toggle A[0] every cycle, with one pass in descending order.
+       ``read_access`` prints ``le_margin_ns``, the time from the open wordline's 10% fall to the
+       first move of PCH_B or of a latch output, at a setting within 5 ps of a converged
+       reference, and the own row ``latch_enable_order`` holds it to at least 0.06 ns (two gate
+       delays) at every corner.
    * - DR2
      - One write, retention and read pass gives 256 bits against the 512 of the row, and 0x55/0xAA
        is a column-pair stripe, not a physical checkerboard.
@@ -72,9 +75,8 @@ second reading of the plan. A finding whose part is not built yet has a row in `
      - Serious
      - Each whole-macro bench prints its CPU seconds. Events are kept together in the stimulus and
        only the measured nodes are saved. Planted faults aim at short rows.
-     - ``cpu_s`` of ``readwrite``, ``checkerboard``, ``read_access`` and ``supply_current``, and
-       the wall time of a whole CI run. A checkerboard point costs more than the budget, and the
-       own row ``checkerboard_cpu`` in ``signoff/pending`` keeps the figure.
+     - ``cpu_s`` of every whole-macro bench and the wall time of a whole CI run, recorded in
+       ``doc/simulation.rst``.
    * - DR8
      - A neighbouring RBL discharging couples about 3.5 fF onto a victim holding 1. With a trip at
        0.65 VDD a false trip at sf, 0 C, 1.08 V is close.
@@ -121,3 +123,69 @@ second reading of the plan. A finding whose part is not built yet has a row in `
        11), read 30 of its 512 bits wrong, against 0 for the real decoder, while the checkerboard
        deck at tt and 1.08 V on the same copy read all 512 bits right. That copy is not kept;
        a planted fault of this kind waits for the planted-fault set in ``signoff/pending``.
+   * - R3.1
+     - In a checkerboard row a column reading 0 sits between two columns that both discharge, so
+       it sees twice the coupling the bench had. At sf, 0 C, 1.08 V the lowest victim RBL was
+       0.956 V in the one-aggressor bench and 0.793 V with both neighbours and the array's loads.
+     - Moderate
+     - ``column_couple`` reads three columns, the middle one holding 0 between two that discharge,
+       with the array's own RBL wire and coupling subcircuits.
+     - ``column_couple`` at tt, sf and fs (``doc/column.rst``), and the checkerboard at every corner.
+   * - R3.2
+     - The replica wordline and the control bench's wordlines carried thin 0.15/0.13 gates, lighter
+       than the real row, so RWLR fell early and every change of the cell shrank the latch-enable
+       margin unseen.
+     - Moderate
+     - ``scripts/gen_macro.tcl`` reads every device of ``cambra_bitcell`` gated by WWL or RWL, model
+       and size, and the decoder's replica and the benches' row loads are built from them.
+     - ``decoder`` and ``ctrl`` benches, and ``latch_enable_order`` at every corner.
+   * - R3.3
+     - WPH, RPH, SEL, SELB, AL, the predecode lines, DO and RWLR had no wire load.
+     - Moderate
+     - Every control net gets a wire from a floorplan estimate (``doc/control.rst``). The output
+       latches sit beside their muxes, so DO stays short.
+     - ``read_access`` and every whole-macro bench, which include ``cambra_wires``.
+   * - R3.4
+     - The leakage bench held D and DB both low, unlike the macro in retention.
+     - Minor
+     - Complementary data on the write ports.
+     - ``leakage`` at ff, 85 C (``doc/bitcell.rst``).
+   * - R3.5
+     - The unselected cells of the read columns were left to the operating point, while a read of
+       1 is slowest when they store 1.
+     - Minor
+     - ``read_access`` starts with the other 15 cells of every column storing 1.
+     - ``read_access`` at ss, 0 and 85 C.
+   * - R3.6
+     - The supply current included the bench's own input buffers and load flops.
+     - Minor
+     - The bench's cells sit on a bench supply of their own and the inputs come through source
+       resistances, so ``idd_ua`` is the macro's alone.
+     - ``supply_current`` at tt.
+   * - R3.7
+     - The whole-macro benches stepped round a simulator stop with trtol=2 and cost too much. The
+       stop came from the bench's eight load flops switching through the macro's supply.
+     - Serious for the schedule
+     - Bit-counting benches drive through source resistances and load Q with a gate input on a bench
+       supply, at the default transient settings. The timing bench keeps its kit cells on the bench
+       supply and runs at trtol=0.5, within 5 ps of a converged reference at tt and ss.
+     - ``doc/simulation.rst`` (accuracy runs, CPU seconds of every whole-macro point).
+   * - R3.8
+     - The periphery's retention current rested on the operating point, which can leave the control
+       latches between states.
+     - Moderate
+     - The leakage bench runs a write and a read on the periphery, then stops the clock, before it
+       averages the current.
+     - ``leakage.periphery_na`` at ff, 85 C.
+   * - R4.2
+     - The replica row and the control bench took their loads from hard-coded thin gates, while
+       thick-oxide pass gates and feet add about 5 fF to each WWL and 14 fF to each RWL.
+     - Minor
+     - As R3.2, the model type as well as the size is copied from the cell.
+     - As R3.2.
+   * - R4.4
+     - The thick-oxide cell is larger, since ThickGateOx rules keep the thin read transistor from
+       sharing a diffusion with a thick foot.
+     - Minor
+     - The wire loads are estimated from a 5.8 by 1.7 um cell pitch (``scripts/gen_macro.tcl``).
+     - Every whole-macro bench through ``cells/cambra_array.sp`` and ``cells/cambra.sp``.
