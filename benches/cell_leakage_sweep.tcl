@@ -1,4 +1,4 @@
-# Usage: tclsh benches/cell_leakage_sweep.tcl ?corner? ?temp?
+# Usage: tclsh benches/cell_leakage_sweep.tcl ?corner? ?temp? ?vret?
 # Retention leakage of one cambra_bitcell per path while one device group at a
 # time is resized. Defaults: ff, 85 C, VDDA 0.8 V, VDD 1.32 V. Runs ngspice in
 # build/cell_leakage_sweep/ and prints one table line per size.
@@ -11,23 +11,24 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "ff"}]
 set temp [expr {[llength $argv] > 1 ? [lindex $argv 1] : 85}]
-set vret 0.8
+set vret [expr {[llength $argv] > 2 ? [lindex $argv 2] : 0.8}]
 set vdd 1.32
 
+# Widths and lengths tried per group, within the kit's minimum L of 0.45 um
+# (thick-oxide NMOS), 0.40 um (thick-oxide PMOS) and 0.13 um (thin oxide)
 set groups {
-    pull_up   {XPU_L XPU_R}
-    pull_down {XPD_L XPD_R}
-    pass_gate {XPG_L XPG_R}
-    read_stack {XRD XRA}
+    pull_up     {XPU_L XPU_R} {0.30 0.40 0.60} {0.40 0.60 0.80}
+    pull_down   {XPD_L XPD_R} {0.45 0.60 0.80} {0.45 0.60}
+    pass_gate   {XPG_L XPG_R} {0.30 0.40 0.60} {0.45 0.60}
+    read_driver {XRD}         {0.15 0.20 0.30} {0.13 0.18}
+    read_foot   {XRA}         {0.60 1.20 1.60} {0.45 0.60}
 }
-set widths {0.15 0.20 0.30 0.40}
-set lengths {0.13 0.18 0.25 0.35}
 
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "cell_leakage_sweep: PDK_ROOT is not set"
     exit 1
 }
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
 set folder [file join $root build cell_leakage_sweep]
 file mkdir $folder
@@ -78,7 +79,8 @@ proc leakage {celltext} {
     file delete -force $log
     set channel [open $deck w]
     puts $channel "cambra_bitcell retention leakage"
-    puts $channel ".lib $models mos_$corner"
+    puts $channel ".lib [file join $models cornerMOSlv.lib] mos_$corner"
+    puts $channel ".lib [file join $models cornerMOShv.lib] mos_$corner"
     puts $channel ".temp $temp"
     puts $channel ".param vdd=$vdd vret=$vret"
     puts $channel $celltext
@@ -135,14 +137,14 @@ proc row {group width length values} {
         set width [format %.2f $width]
         set length [format %.2f $length]
     }
-    puts [format "%-10s %5s %5s %8.3f %8.3f %8.3f %8.3f" $group $width $length \
+    puts [format "%-11s %5s %5s %8.3f %8.3f %8.3f %8.3f" $group $width $length \
         $core $write $read [expr {$core + $write + $read}]]
 }
 
 puts "$corner, [set temp] C, VDDA $vret V, VDD $vdd V, per cell in nA"
-puts [format "%-10s %5s %5s %8s %8s %8s %8s" group w_um l_um core wbl rbl total]
+puts [format "%-11s %5s %5s %8s %8s %8s %8s" group w_um l_um core wbl rbl total]
 row chosen - - [leakage $cell]
-foreach {group instances} $groups {
+foreach {group instances widths lengths} $groups {
     lassign [size $cell [lindex $instances 0]] width0 length0
     foreach width $widths {
         row $group $width $length0 [leakage [resize $cell $instances $width $length0]]

@@ -3,9 +3,12 @@
 XPCH RBL PCH_B VDD VDD sg13_lv_pmos w=0.40u l=0.13u   ; restores a discharged 14 fF RBL early in the precharge phase
 
 * HALF KEEPER
-XKEEP RBL SO VDD VDD sg13_lv_pmos w=0.15u l=1.00u   ; a sixth of one read stack at sf, hundreds of times the leakage of 15 stacks at ff
+XKEEP RBL SO VDD VDD sg13_lv_pmos w=0.15u l=1.00u   ; the weakest thick-foot stack at sf still pulls RBL to 41 mV against it
 
 * SENSE
-XSP SO RBL VDD VDD sg13_lv_pmos w=0.30u l=0.13u     ; small off leakage when RBL rests at VDD in retention
-XSN SO RBL VSS VSS sg13_lv_nmos w=0.60u l=0.13u     ; twice the PMOS, which keeps the trip at or below 0.5 VDD even at sf
+* The pull-up is a stack of two because it is the one device of the port that is
+* off in retention, with the whole of VDD across it.
+XSPT SP RBL VDD VDD sg13_lv_pmos w=0.30u l=0.13u    ; stack cuts its off current at ff, 85 C from 1.6 to 0.5 nA
+XSPB SO RBL SP VDD sg13_lv_pmos w=0.30u l=0.13u
+XSN SO RBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u     ; halved with the stacked pull-up, so the trip stays at 0.50 VDD at sf and ss
 .ends
