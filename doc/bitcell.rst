@@ -385,12 +385,12 @@ a scratch configuration with netlists identical to cells/.
      - 3.134 (reference 3.139)
    * - 1.60 (chosen)
      - 2.547
-     - 3.009
+     - 3.009 (reference 3.015)
 
 The reference runs copy the deck to work/ with
 ``.option klu trtol=1 reltol=1e-4 method=gear`` and a 50 ps maximum step, the
-converged setting. They took 487 and 464 CPU seconds and agree with the
-committed deck within 6 ps, so the committed deck is used for the other
+converged setting. They took 433 to 487 CPU seconds each and agree with
+the committed deck within 6 ps, so the committed deck is used for the other
 points. The landed thin-oxide cell read in 2.012 and 1.952 ns.
 
 Every point meets the 5 ns row. Against the 3.5 ns stretch row, which is
