@@ -58,9 +58,10 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
        as the pull-down, which puts the array near or over 1 uA.
      - Serious
      - Write bitlines precharge from VDDA. The read stack has the RWL device at the foot, so the
-       off device sees the mid node. Leakage-setting devices stay narrow at L = 0.13 um.
+       off device sees the mid node. The storage core and the foot are thick-oxide devices.
      - ``leakage`` at ff, 85 C, all cells storing 1, printing ``array_na`` with ``vdd_na`` and
-       ``vdda_na`` and the per-path estimates ``core_na``, ``wbl_na`` and ``rbl_na``.
+       ``vdda_na`` and the per-path estimates ``core_na``, ``wbl_na``, ``rbl_na``, ``rdport_na``
+       and ``wrport_na``.
    * - DR6
      - The periphery shares VDD with the read-bitline precharge, so a whole-macro supply current
        adds about 700 nA of periphery standby current to the array figure.
@@ -88,7 +89,9 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
    * - DR9
      - In this PDK a longer channel has a lower threshold, so a longer channel raises leakage.
      - Moderate
-     - Leakage-setting devices stay at L = 0.13 um. Width and stacking are the remedies.
+     - Thin-oxide leakage-setting devices stay at L = 0.13 um, and width and stacking are the
+       remedies. The storage core, the read foot and the write enables later moved to thick-oxide
+       devices, which leak picoamperes at their minimum lengths.
      - The per-cell sweep of L and W at ff and 85 C in ``doc/bitcell.rst``, and the
        ``retention_leakage`` row.
    * - DR10
@@ -189,3 +192,20 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - Minor
      - The wire loads are estimated from a 5.8 by 1.7 um cell pitch (``scripts/gen_macro.tcl``).
      - Every whole-macro bench through ``cells/cambra_array.sp`` and ``cells/cambra.sp``.
+   * - R4.1
+     - At sf, 0 C, 1.08 V a 0.60/0.45 thick-oxide foot carries about 8 uA, and a foot 3 sigma weak
+       could lose to the keeper, so the read bitline would reach its trip late and the output latch
+       would keep the old value.
+     - Serious
+     - The foot is widened to 1.60/0.45 um. The keeper is kept, since even the weakest stack beats
+       it.
+     - ``column_stack`` and ``column_keeper`` at sf and ss with 30 samples (stack against keeper
+       balance 28 to 41 mV, keeper margin 0.53 to 0.62 V, ``doc/bitcell.rst``), and ``read_access``
+       at ss, 0 and 85 C.
+   * - R4.3
+     - The trial's 47 nA was measured with D and DB both low, about 54 nA in the state the macro
+       holds.
+     - Minor
+     - Measured on the repaired bench of R3.4, where the trial cell gave 51.6 nA and led to the
+       thick-oxide write enables and the stacked sense pull-up.
+     - ``leakage`` at ff, 85 C: 18.1 nA for the chosen cell.
