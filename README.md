@@ -5,7 +5,9 @@ SoC. It stores 256 bits in a 16 by 16 array of 8T cells with 2:1 column interlea
 a 6T storage core on its own array supply VDDA and reads through a two-transistor stack onto a
 single-ended read bitline, so a read never disturbs the core. In retention the clock stops low,
 every wordline is low, VDD is held and VDDA drops to 0.8 V. The main figure is the leakage of the
-array and its bitlines at that retention supply, with every margin kept.
+array and its bitlines at that retention supply, with every margin kept. The storage core and the
+foot of the read stack are thick-oxide devices, which leak picoamperes at 0.8 V, and the thin-oxide
+read transistor above the foot keeps the read fast (`doc/bitcell.rst`).
 
 ```
           CLK A[4:0] WE D[7:0]
@@ -90,6 +92,11 @@ The tests that CI runs (the vector-field tool's tests, then `signoff run` on eac
 `signoff/`):
 
     make test
+
+Each block's shortest bench at the corner crossings of the specified supply and temperature ends,
+outside CI (about 35 CPU minutes, results in `doc/crossings.rst`):
+
+    make crossings
 
 `make` builds the control logic's netlist from `rtl/cambra_ctrl.sv` and checks that the generated
 netlists and benches match their generators.
