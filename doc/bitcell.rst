@@ -366,10 +366,13 @@ WEN0 and WEN1 down. The column read back 32 bits with no error.
 Read access
 -----------
 
-From ``signoff sim signoff/cambra.toml read_access --corner ss --at temp=0``
-and ``--at temp=85``, the committed deck (trtol=2). Both ran to the end with
-no bit error. The 85 C figure of the chosen cell comes from the same deck on
-a scratch configuration with netlists identical to cells/.
+The foot was sized with ``signoff sim signoff/cambra.toml read_access
+--corner ss --at temp=0`` and ``--at temp=85``, on the read access deck of
+that time (trtol=2, kit cells on the macro's supply, unselected cells left
+to the operating point) and the wire loads before the floorplan estimate.
+Every run ended with no bit error. The 85 C figure of the chosen cell comes
+from the same deck on a scratch configuration with netlists identical to
+cells/.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +393,7 @@ a scratch configuration with netlists identical to cells/.
 The reference runs copy the deck to work/ with
 ``.option klu trtol=1 reltol=1e-4 method=gear`` and a 50 ps maximum step, the
 converged setting. They took 433 to 487 CPU seconds each and agree with
-the committed deck within 6 ps, so the committed deck is used for the other
-points. The landed thin-oxide cell read in 2.012 and 1.952 ns.
+that deck within 6 ps, so it was used for the other points. The landed thin-oxide cell read in 2.012 and 1.952 ns.
 
 Every point meets the 5 ns row. Against the 3.5 ns stretch row, which is
 judged on the extracted column, the schematic leaves 0.49 ns at 85 C. The
@@ -401,9 +403,8 @@ and the RBL slowing once it falls below about 0.6 V. The mid nodes of the
 column's unselected cells that store 1 sit at about 0.66 V (Q minus a
 threshold, behind an off foot) and discharge into RBL through their thin
 drivers as it passes that level, the case of design review R3.5. A wider
-foot gains more in drive than it adds in mid-node capacitance. The bench
-does not set the unselected cells, so which columns show it depends on the
-operating point.
+foot gains more in drive than it adds in mid-node capacitance. The read
+access bench now starts with every unselected cell storing 1, the slow case.
 
 Estimated area
 --------------
@@ -457,8 +458,8 @@ caps. The estimate is therefore about 6.6 by 2.0 um, 13 um2 per cell and
 about 3.9 by 1.3 um (5.1 um2), so the thick-oxide core costs about 2.5
 times the area. Most of the growth is the 0.62 um NWell rules for
 thick-oxide Activ (1.24 um on each side of the NWell against 0.62 um for
-thin oxide). The wire loads in the macro generator still assume the
-thin-oxide cell and must be re-estimated from this one (design review R4.4).
+thin oxide). The wire loads of the macro generator take this 6.6 by 2.0 um
+pitch (design review R4.4, ``doc/control.rst``).
 
 Vector-field SNM
 ----------------

@@ -156,17 +156,11 @@ device is not an sg13_lv_nmos or sg13_hv_nmos, or when it carries m=. A
 change of the cell therefore moves the replica load, the array's row loads
 and the bench loads together.
 
-We estimate the pitch of the thick-oxide cell at 5.8 by 1.7 um. Along the
-wordline it holds an NMOS column, the n-well with both pull-ups, a second
-NMOS column with the read foot, and the thin read transistor in a strip
-outside the ThickGateOx. The thick-oxide n-well rules NW.c1 and NW.d1
-(0.62 um each) double the NMOS to PMOS gap of a thin cell. The ThickGateOx
-rules (SG13G2 Layout Rules, section 5.7: 0.27 um over and beside Activ,
-0.34 um beside a gate, 0.86 um width and space) keep the thin read
-transistor from sharing its mid diffusion with the thick foot, so the two
-diffusions are joined in Metal1. Along the bitline the cell is two contacted
-pitches of a 0.45 um gate. The same sums give about 3.6 by 1.1 um for the
-thin-oxide cell, so the loads below also cover the present cell.
+We take the pitch of the thick-oxide cell from the area estimate in
+``doc/bitcell.rst``, 6.6 by 2.0 um. The thick-oxide n-well rules NW.c1 and
+NW.d1 (0.62 um each) double the NMOS to PMOS gap of a thin cell, and the
+ThickGateOx rules (SG13G2 Layout Rules, section 5.7) keep the thin read
+transistor in a strip of its own.
 
 The capacitance per um comes from the nominal coefficients in the
 extraction section of the kit's Magic technology file: area and fringe to
@@ -177,10 +171,10 @@ between Metal2 lines at 0.21 um. The formulas give a little more than the
 extraction, which shields part of the fringe.
 
 - Wordlines run on Metal1 (0.16 um) across 16 cells, two full-length lines
-  per cell height, so each has a quiet neighbour 0.69 um away on both
+  per cell height, so each has a quiet neighbour 0.84 um away on both
   sides, plus 0.66 um of field poly beside each gate.
 - Bitlines and the supplies run on Metal2 (0.20 um) down 16 cells and 2 um
-  into the ports, five lines per cell width, 0.96 um apart. Each RBL is
+  into the ports, five lines per cell width, 1.12 um apart. Each RBL is
   coupled to the RBLs on both sides (see doc/column.rst).
 - Periphery lines run in buses, with a quiet neighbour on one side at twice
   the minimum space: 180 aF/um on Metal1 or Metal2. Every line starts with
@@ -196,58 +190,58 @@ extraction, which shields part of the fringe.
      - Earlier (fF)
    * - WWL
      - Metal1 across the array, 32 poly stubs
-     - 92.8
-     - 18.41
+     - 105.6
+     - 18.82
      - 20
    * - RWL
      - Metal1 across the array, 16 poly stubs
-     - 92.8
-     - 17.35
+     - 105.6
+     - 17.76
      - 15
    * - RWLR
      - the replica carries the WWL wire, then Metal2 to the control
-     - 92.8 + 16.5
-     - 18.41 + 2.96
+     - 105.6 + 16.5
+     - 18.82 + 2.96
      - 20
    * - RBL to ground, RBL to each neighbour
      - Metal2 down a column
-     - 29.2
-     - 2.14, 1.29
+     - 34.0
+     - 2.49, 1.28
      - 6.0, 3.5
    * - WBL, WBLB
      - Metal2 down a column
-     - 29.2
-     - 4.72
+     - 34.0
+     - 5.05
      - 8.0
    * - PCH_B, WEN0, WEN1
      - Metal1 along the column ports
-     - 109.3
-     - 19.63
+     - 122.1
+     - 21.93
      - 20, 10
    * - SEL, SELB
      - Metal1 along the column mux
-     - 109.3
-     - 19.63
+     - 122.1
+     - 21.93
      - none
    * - DLb, DLBb
      - Metal1 to columns 2b and 2b + 1
-     - 16.5 + 5.8 (2b + 1)
-     - 4.01 (bit 0) to 18.59 (bit 7)
+     - 16.5 + 6.6 (2b + 1)
+     - 4.15 (bit 0) to 20.74 (bit 7)
      - 4
    * - DOb
      - Metal1 from the mux to its output latch, placed beside it
-     - 11.6
-     - 2.08
+     - 13.2
+     - 2.37
      - none
    * - WPH
      - Metal2 up the decoder, 17 rows
-     - 16.5 + 28.9
-     - 8.13
+     - 16.5 + 34.0
+     - 9.05
      - none
    * - RPH
      - as WPH, and Metal1 along the foot of the array to the output latches
-     - 16.5 + 28.9 + 92.8
-     - 24.80
+     - 16.5 + 34.0 + 105.6
+     - 28.01
      - none
    * - AL1 to AL4
      - Metal2 to the decoder foot
@@ -256,8 +250,8 @@ extraction, which shields part of the fringe.
      - none
    * - PL0 to PL3, PH0 to PH3
      - Metal2 up the decoder, inside it
-     - 28.9
-     - 5.18
+     - 34.0
+     - 6.09
      - none
 
 The wordline, bitline and RBL coupling loads are subcircuits in

@@ -7,18 +7,13 @@ set bits 8
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # FLOORPLAN (um)
-# Pitch of the thick-oxide cell, estimated from the kit's layout rules until the cell is drawn.
-# Along the wordline the cell holds an NMOS column, the n-well with both pull-ups, a second NMOS
-# column with the read foot, and the thin read transistor in a strip outside the ThickGateOx. The
-# thick-oxide n-well rules (NW.c1, NW.d1, 0.62 each) double the NMOS to PMOS gap of a thin cell, and
-# the ThickGateOx rules of the SG13G2 Layout Rules, section 5.7 (0.27 over and beside Activ, 0.34
-# beside a gate, 0.86 width and space), keep the thin read transistor from sharing its mid
-# diffusion with the thick foot, so the two diffusions are joined in Metal1. Summed, 0.105 + 0.30 +
-# 1.24 + 0.90 + 1.24 + 0.30 + 0.21 + 0.60 + 0.27 + 0.675 = 5.84. Along the bitline the cell is two
-# contacted pitches of a 0.45 um gate (0.45 + 2 x 0.11 + 0.16). The same sums give about 3.6 by
-# 1.1 um for the thin-oxide cell, so these loads also cover it.
-set cell_width 5.8
-set cell_height 1.7
+# Pitch of the thick-oxide cell, estimated from the kit's layout rules until the cell is drawn
+# (doc/bitcell.rst, Estimated area). The thick-oxide n-well rules (NW.c1, NW.d1, 0.62 each) double
+# the NMOS to PMOS gap of a thin cell, and the ThickGateOx rules of the SG13G2 Layout Rules,
+# section 5.7, keep the thin read transistor in a strip of its own. Along the bitline the cell is
+# the pass gate and pull-down in series on one strip, two 0.45 um gates and three contacts.
+set cell_width 6.6
+set cell_height 2.0
 set array_width [expr {$columns * $cell_width}]
 set array_height [expr {$rows * $cell_height}]
 set decoder_height [expr {($rows + 1) * $cell_height}]   ;# 16 rows and the replica row
