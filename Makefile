@@ -52,7 +52,7 @@ typical: ctrl
 	signoff sim signoff/cambra.toml readwrite --corner tt
 
 # Outside CI: each block's shortest bench at the crossings of the specified supply and
-# temperature ends, two runs at once. Results in build/crossings.
+# temperature ends, two runs at once unless CROSSINGS_JOBS says more. Results in build/crossings.
 crossings: ctrl
 	$(TCLSH) scripts/crossings.tcl
 

@@ -6,6 +6,10 @@ cd $root
 set config signoff/cambra.toml
 set top build/crossings
 set parallel 2
+if {[info exists env(CROSSINGS_JOBS)]} { set parallel $env(CROSSINGS_JOBS) }
+
+# the commit whose netlists the runs read, taken before the first run
+set commit [string trim [exec git rev-parse --short HEAD]]
 
 # BLOCKS AND THEIR SHORTEST BENCHES
 set blocks {
@@ -637,7 +641,6 @@ proc csv_row {cells} {
     return [join $row ", "]
 }
 
-set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
 set cpu_total 0.0
 foreach run $judged {
