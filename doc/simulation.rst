@@ -90,3 +90,47 @@ For the bit-counting benches we compared the first 170 ns of the checkerboard at
 of the two cells written first and WWL0, no 50% crossing moved by more than 5.7 ps. A looser
 charge tolerance (chgtol=1e-13) cut the CPU time of that window by a fifth but moved crossings
 by up to 68 ps, so it is not used.
+
+Cost
+----
+
+A whole checkerboard point at tt, 1.08 V, run alone on the machine by ``signoff sim`` from a
+scratch configuration on a copy of ``benches/checkerboard.sp`` with ``rusage all`` added
+(commit 9d86ae7, thick-oxide cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Landed deck (trtol=2, kit cells on the macro's supply)
+     - Present deck
+   * - PSP transistors
+     - 3,626
+     - 3,274
+   * - Accepted timepoints
+     - 15,011
+     - 9,764
+   * - Rejected timepoints
+     - 4,212
+     - 1,847
+   * - Newton iterations
+     - 78,809
+     - 55,725
+   * - CPU seconds
+     - 1,497
+     - 965.2
+
+The present deck has 2,048 transistors in the cells, 570 in the own periphery, 640 in the
+control's kit cells and 16 in the bench's load inverters. Each Newton iteration costs about
+17 ms, 5.3 us a transistor, as before, so the saving comes from fewer devices and fewer
+timepoints. A point costs 16.1 CPU minutes alone, over the budget of 15. We tried three ways
+down, each on the first 170 ns of the same deck at tt, 1.08 V:
+
+- the bench supply and source resistances above, which removed the stop and gave the figures in
+  the table;
+- a charge tolerance of 1e-13 instead of 1e-14, which saved a fifth of the CPU time of the window
+  but moved 50% crossings by up to 68 ps, so we did not take it;
+- input edges whose first corner coincides with the end of the clock edge, which saved 2% of the
+  iterations (6,803 against 6,957) and was not kept.
+
+The budget stands as ``checkerboard_cpu`` in ``signoff/pending`` with this figure.
