@@ -318,7 +318,7 @@ test snm-bench-1 {the hold bench prints the margin of the bit cell} -constraints
     puts $channel "set ng_nomodcheck"
     puts $channel "osdi [file join $models osdi psp103.osdi]"
     close $channel
-    set header [makeFile ".lib [file join $models models cornerMOSlv.lib] mos_tt\n.temp 27\n.param vdd=1.2\n.param vret=0.8" snm_header.spice]
+    set header [makeFile ".lib [file join $models models cornerMOSlv.lib] mos_tt\n.lib [file join $models models cornerMOShv.lib] mos_tt\n.temp 27\n.param vdd=1.2\n.param vret=0.8" snm_header.spice]
     set saved [array get env]
     set env(SPICE_USERINIT_DIR) $folder
     set env(SIGNOFF_HEADER) $header
