@@ -132,16 +132,23 @@ Every length is 0.13 um. A WWL carries the two pass gates of each of its 16
 cells and its wire, an RWL the 16 read feet and its wire (see Wire loads).
 
 The replica row is a NAND3 and driver identical to a row's, with its
-predecode inputs tied high, loaded like a write wordline: 32 copies of the
-cell's pass gate, with source, drain and bulk on VSS, and the WWL wire. It is
+predecode inputs tied high, loaded like the heavier of the two wordlines,
+with copies of the cell's own gates on that port (source, drain and bulk on
+VSS) and that wordline's wire. With the thick-oxide cell that is the read
+wordline, 16 feet of 1.60/0.45 um against 32 pass gates of 0.40/0.45 um. It is
 driven by OR(WPH, RPH), built as a NOR with a weak series pull-up (0.30 um)
 and three inverters. That OR only delays the replica, so RWLR falls after the
 last real wordline has passed 10% of VDD. The phases rise together with CLK,
 so the added delay at the rising edge costs nothing.
 
-The replica copies the write wordline because the row that must close before
-the latches reopen is the written one (DR1). The read edge is still measured
-by ``le_margin_ns`` in the control bench.
+The written row must close before the latches reopen (DR1), and the order is
+required after a read as well. A replica loaded like the write wordline left
+the read edge 0.119 ns ahead of the precharge at ff, 1.32 V, 85 C, about one
+two-gate reference (``read_access``, ``le_margin_ns``). Loaded like the read
+wordline it gives 0.172 ns against 0.111 ns of two gate delays at that
+corner (``signoff sim signoff/cambra.toml read_access --corner ff``). The
+row ``latch_enable_order`` holds the excess over two gate delays at every
+corner.
 
 Wire loads
 ----------
@@ -199,9 +206,9 @@ extraction, which shields part of the fringe.
      - 17.76
      - 15
    * - RWLR
-     - the replica carries the WWL wire, then Metal2 to the control
+     - the replica carries the RWL wire, then Metal2 to the control
      - 105.6 + 16.5
-     - 18.82 + 2.96
+     - 17.76 + 2.96
      - 20
    * - RBL to ground, RBL to each neighbour
      - Metal2 down a column

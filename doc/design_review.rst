@@ -27,8 +27,9 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
        within each A[0] pair and toggle A[0] every cycle, with one pass in descending order.
        ``read_access`` prints ``le_margin_ns``, the time from the open wordline's 10% fall to the
        first move of PCH_B or of a latch output, at a setting within 5 ps of a converged
-       reference, and the own row ``latch_enable_order`` holds it to at least 0.06 ns (two gate
-       delays) at every corner.
+       reference, and ``two_gates_ns`` from kit inverters at a fanout of four in the same run. The
+       own row ``latch_enable_order`` holds the excess, ``le_over_ns``, to at least 0 at every
+       corner. The replica carries the heavier (read) wordline's load for that reason.
    * - DR2
      - One write, retention and read pass gives 256 bits against the 512 of the row, and 0x55/0xAA
        is a column-pair stripe, not a physical checkerboard.

@@ -251,6 +251,16 @@ proc harness {title plan drivers} {
             lappend out "XLOAD$b load_q$b tie_lo Q$b tie_hi vbench 0 sg13g2_dfrbpq_1"
             lappend out "CLOAD$b Q$b 0 10f"
         }
+        lappend out ""
+        lappend out "* GATE DELAY REFERENCE"
+        lappend out "* Kit inverters at a fanout of four, from the clock source, for two gate delays at the corner."
+        lappend out "XBREF ref0 clk_in vbench 0 sg13g2_buf_4"
+        for {set k 1} {$k <= 4} {incr k} {
+            lappend out "XREF$k ref$k ref[expr {$k - 1}] vbench 0 sg13g2_inv_1"
+            if {$k < 4} {
+                foreach fan {A B C} { lappend out "XFAN$k$fan fan$k$fan ref$k vbench 0 sg13g2_inv_1" }
+            }
+        }
     } else {
         # an inverter input (2.9 fF) is heavier than the flop's D pin (1.4 fF)
         for {set b 0} {$b < $bits} {incr b} {
@@ -412,13 +422,20 @@ append text "\n[wrap [concat .ic $nodes]]\n"
 set order_nodes {}
 foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
 for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
-lappend order_nodes v(xdut.wwl15) v(xdut.rwl15)
+lappend order_nodes v(xdut.wwl15) v(xdut.rwl15) v(ref1) v(ref3)
 append text "\n[tran_line $plan]\n\n.control\n[saves $order_nodes]\nrun\n"
 append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
 append text "[finished_check [dict get $plan stop]]\n"
 append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
 append text "[order_check $plan $period]\n"
-append text "let access_ns = 0\n"
+append text "meas tran reference_1 when v(ref1)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
+append text "meas tran reference_3 when v(ref3)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
+append text "let two_gates_ns = (reference_3 - reference_1)*1e9\n"
+append text "let le_over_ns = le_margin_ns - two_gates_ns\n"
+append text {echo "two_gates_ns = $&two_gates_ns"}
+append text "\n"
+append text {echo "le_over_ns = $&le_over_ns"}
+append text "\nlet access_ns = 0\n"
 foreach index $timed(read_access) {
     set cycle [lindex [dict get $plan cycles] $index]
     set time [lindex $cycle 2]

@@ -119,11 +119,21 @@ inverter ORD1 PHASED0 PHASED1 $size(or_dly_p) $size(or_dly_n)
 inverter ORI PHASED1 PHASE $size(or_inv_p) $size(or_inv_n) "one row NAND3 input"
 row RR PHASE VDD VDD RWLR
 
-# The replica carries a write wordline's load, taken from the cell's own devices on WWL, because
-# the row that must close before the latches reopen is the written one.
+# The replica carries the heavier of the two wordline loads, taken from the cell's own devices, so
+# that RWLR falls after whichever wordline was open. With the thick-oxide cell the read feet
+# outweigh the pass gates.
+proc gate_area {port} {
+    set area 0.0
+    foreach gate [cell_gates $port] {
+        lassign $gate name model w l
+        set area [expr {$area + [string trimright $w u] * [string trimright $l u]}]
+    }
+    return $area
+}
+set heavier [expr {[gate_area RWL] > [gate_area WWL] ? "RWL" : "WWL"}]
 lappend lines "" "* REPLICA LOAD"
-lappend lines {*}[row_gate_lines WWL RWLR RL]
-lappend lines "CRW RWLR VSS [fF $load(wwl)]"
+lappend lines {*}[row_gate_lines $heavier RWLR RL]
+lappend lines "CRW RWLR VSS [fF $load([string tolower $heavier])]"
 lappend lines ".ends"
 
 set chan [open $out w]
