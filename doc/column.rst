@@ -11,8 +11,10 @@ Read port
 
 The read bitline (RBL) is precharged to VDD while PCH_B is low. In the access phase the addressed
 read wordline turns on the foot device of each read stack in its row, and a cell that stores 1
-discharges RBL. The sense stage is a plain inverter with its NMOS twice the PMOS width, so the trip
-sits near 0.5 VDD (design review DR8) and a coupled step from a neighbouring RBL does not reach it.
+discharges RBL. The sense stage is an inverter whose pull-up is a stack of two 0.30/0.13 um PMOS
+over a 0.30/0.13 um NMOS, so the trip sits near 0.5 VDD (design review DR8) and a coupled step from
+a neighbouring RBL does not reach it. The pull-up is stacked because it is the one device of the
+port with all of VDD across it in retention (``doc/bitcell.rst``).
 
 A half keeper (a long, narrow PMOS gated by the sense output) holds RBL high against the leakage of
 15 unselected stacks. It is a small fraction of one stack's current, so a selected stack always
@@ -23,7 +25,9 @@ Write port
 
 The write bitlines are precharged from VDDA, not VDD (DR5), so in retention they sit at the array
 supply and a cell's pass gates see no bitline above its storage node. A write pulls one bitline of
-the pair to ground through a two-device stack, enable (WEN) over data (D or DB). The even and odd
+the pair to ground through a two-device stack, a thick-oxide enable (WEN) over a thin-oxide data
+device (D or DB). In retention the data is complementary, so the off enable alone blocks each
+bitline, and thick oxide keeps that to picoamperes. The even and odd
 columns have separate enables, so only the addressed column of each pair is written. The other
 column sees a half-selected row with both bitlines precharged, which is the condition of the
 half-select SNM row.
@@ -37,8 +41,9 @@ Block figures
 -------------
 
 The figures below come from ``signoff sim signoff/cambra.toml BENCH --corner tt`` on the schematic
-(typical models, 1.2 V, 27 C), with the wire loads that each bench sets. They are design checks and
-are not rows of the specification.
+(typical models, 1.2 V, 27 C), with the wire loads that each bench sets, on the thin-oxide cell
+before the storage core changed. They are design checks and are not rows of the specification.
+The figures of the present cell at the corner crossings are in ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
