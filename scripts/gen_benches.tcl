@@ -198,6 +198,14 @@ set options(kit) ".option klu trtol=0.5"
 set drive(CLK) 1k   ;# sg13g2_buf_4, from the slope of its Liberty delay table
 set drive(pin) 2k   ;# sg13g2_buf_2
 
+proc input_driver {pin source drivers} {
+    global drive
+    if {$drivers eq "kit"} {
+        return "XB$pin $pin $source vbench 0 sg13g2_buf_[expr {$pin eq "CLK" ? 4 : 2}]"
+    }
+    return "R$pin $source $pin $drive([expr {$pin eq "CLK" ? "CLK" : "pin"}])"
+}
+
 proc harness {title plan drivers} {
     global bits options drive
     set out {}
@@ -222,22 +230,12 @@ proc harness {title plan drivers} {
     lappend out ""
     lappend out "* INPUT DRIVERS"
     set inputs [dict get $plan inputs]
-    if {$drivers eq "kit"} {
-        lappend out [pwl VCLK clk_in [dict get $plan clock]]
-        lappend out "XBCLK CLK clk_in vbench 0 sg13g2_buf_4"
-        foreach name [concat WE [range A 5] [range D $bits]] {
-            set source [string tolower $name]_in
-            lappend out [pwl V$name $source [digital_corners [dict get $inputs $name]]]
-            lappend out "XB$name $name $source vbench 0 sg13g2_buf_2"
-        }
-    } else {
-        lappend out [pwl VCLK clk_in [dict get $plan clock]]
-        lappend out "RCLK clk_in CLK $drive(CLK)"
-        foreach name [concat WE [range A 5] [range D $bits]] {
-            set source [string tolower $name]_in
-            lappend out [pwl V$name $source [digital_corners [dict get $inputs $name]]]
-            lappend out "R$name $source $name $drive(pin)"
-        }
+    lappend out [pwl VCLK clk_in [dict get $plan clock]]
+    lappend out [input_driver CLK clk_in $drivers]
+    foreach name [concat WE [range A 5] [range D $bits]] {
+        set source [string tolower $name]_in
+        lappend out [pwl V$name $source [digital_corners [dict get $inputs $name]]]
+        lappend out [input_driver $name $source $drivers]
     }
     lappend out ""
     lappend out "* MACRO"
