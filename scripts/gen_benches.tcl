@@ -377,6 +377,35 @@ proc order_check {plan period} {
     join $out "\n"
 }
 
+# Every cell starts in a defined state, as a real cell settles to one at power-up. Left to the
+# operating point, the cells of a column sit at their metastable point and later resolve together,
+# which stopped the checkerboard with 'Timestep too small'. A cell starts opposite to its first
+# written data, so that the first write flips it, and a cell never written stores 1, which slows a
+# read of 1 in its column (its read stack's mid node hangs on the RBL).
+proc initial_state {accesses} {
+    global bits
+    array set first {}
+    foreach access $accesses {
+        if {[lindex $access 0] ne "W"} continue
+        set word [expr {[lindex $access 1]}]
+        set data [expr {[lindex $access 2]}]
+        for {set b 0} {$b < $bits} {incr b} {
+            set cell [expr {2 * $b + ($word & 1)}],[expr {$word >> 1}]
+            if {![info exists first($cell)]} { set first($cell) [expr {($data >> $b) & 1}] }
+        }
+    }
+    set nodes {}
+    for {set c 0} {$c < 2 * $bits} {incr c} {
+        for {set r 0} {$r < 16} {incr r} {
+            set one [expr {[info exists first($c,$r)] ? 1 - $first($c,$r) : 1}]
+            set q [expr {$one ? "{vdd}" : "0"}]
+            set qb [expr {$one ? "0" : "{vdd}"}]
+            lappend nodes "v(xdut.xarr.xcol$c.q$r)=$q" "v(xdut.xarr.xcol$c.qb$r)=$qb"
+        }
+    }
+    wrap [concat .ic $nodes]
+}
+
 proc saves {extra} {
     global bits
     wrap [concat save [lmap b [range q $bits] {format "v(%s)" $b}] v(vsup) v(clk) $extra]
@@ -395,6 +424,7 @@ foreach {name title period} {
 } {
     set plan [schedule [${name}_list] $period]
     set text [harness $title $plan source]
+    append text "\n[initial_state [${name}_list]]\n"
     append text "\n[tran_line $plan]\n\n.control\n"
     append text "[saves {}]\nrun\n"
     append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
@@ -408,15 +438,7 @@ set period 10.0
 set plan [schedule [read_access_list] $period]
 set text [harness "Cambra read access bench: far row, both columns, both data values" $plan kit]
 
-# A read of 1 is slowest when the other 15 cells of its column store 1, since each hangs its read
-# stack's mid node on the RBL.
-set nodes {}
-for {set c 0} {$c < 16} {incr c} {
-    for {set r 0} {$r < 15} {incr r} {
-        lappend nodes "v(xdut.xarr.xcol$c.q$r)={vdd}" "v(xdut.xarr.xcol$c.qb$r)=0"
-    }
-}
-append text "\n[wrap [concat .ic $nodes]]\n"
+append text "\n[initial_state [read_access_list]]\n"
 set order_nodes {}
 foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
 for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
@@ -457,6 +479,7 @@ lassign $average(supply_current) first last
 set from [format "%.3fn" [lindex [lindex [dict get $plan cycles] $first] 2]]
 set to [format "%.3fn" [expr {[lindex [lindex [dict get $plan cycles] [expr {$last - 1}]] 2] + $period}]]
 set text [harness "Cambra supply current bench: alternating reads and writes at 50 MHz" $plan source]
+append text "\n[initial_state [supply_current_list]]\n"
 append text "\n[tran_line $plan]\n\n.control\n[saves {i(vsup) i(vasup)}]\nrun\n"
 append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
 append text "[finished_check [dict get $plan stop]]\n"
