@@ -30,8 +30,10 @@ Transient settings
      - Options
      - Reason
    * - readwrite, checkerboard, supply_current
-     - ``.option klu``, default trtol (7) and reltol (1e-3)
-     - They count bits sampled 1 ns before the next rising edge and print no timing.
+     - ``.option klu trtol=2``
+     - They count bits sampled 1 ns before the next rising edge and print no timing. At the
+       default trtol of 7 the checkerboard at ss, 1.08 V stopped with 'Timestep too small'
+       (``doc/failures.rst``).
    * - read_access
      - ``.option klu trtol=0.5``
      - Access and latch-enable order within 5 ps of a converged reference.
@@ -95,15 +97,15 @@ Cost
 ----
 
 A whole checkerboard point at tt, 1.08 V, run alone on the machine by ``signoff sim`` from a
-scratch configuration on a copy of ``benches/checkerboard.sp`` with ``rusage all`` added
-(commit 9d86ae7, thick-oxide cell):
+scratch configuration on a copy of the deck with ``rusage all`` added (commit 9d86ae7,
+thick-oxide cell, default trtol):
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Landed deck (trtol=2, kit cells on the macro's supply)
-     - Present deck
+     - Deck of commit 9d86ae7 (default trtol)
    * - PSP transistors
      - 3,626
      - 3,274
@@ -120,17 +122,18 @@ scratch configuration on a copy of ``benches/checkerboard.sp`` with ``rusage all
      - 1,497
      - 965.2
 
-The present deck has 2,048 transistors in the cells, 570 in the own periphery, 640 in the
-control's kit cells and 16 in the bench's load inverters. Each Newton iteration costs about
-17 ms, 5.3 us a transistor, as before, so the saving comes from fewer devices and fewer
-timepoints. A point costs 16.1 CPU minutes alone, over the budget of 15. We tried three ways
-down, each on the first 170 ns of the same deck at tt, 1.08 V:
+That deck has 2,048 transistors in the cells, 570 in the own periphery, 640 in the control's kit
+cells and 16 in the bench's load inverters. Each Newton iteration costs about 17 ms, 5.3 us a
+transistor, as before, so the saving comes from fewer devices and fewer timepoints. Even at the
+default trtol a point costs 16.1 CPU minutes alone, over the budget of 15, and the committed
+benches run at trtol=2, which costs about a fifth more. We tried three ways down, each on the
+first 170 ns of the same deck at tt, 1.08 V:
 
-- the bench supply and source resistances above, which removed the stop and gave the figures in
-  the table;
+- the bench supply and source resistances above, which gave the figures in the table;
 - a charge tolerance of 1e-13 instead of 1e-14, which saved a fifth of the CPU time of the window
   but moved 50% crossings by up to 68 ps, so we did not take it;
 - input edges whose first corner coincides with the end of the clock edge, which saved 2% of the
   iterations (6,803 against 6,957) and was not kept.
 
-The budget stands as ``checkerboard_cpu`` in ``signoff/pending`` with this figure.
+The budget stands as ``checkerboard_cpu`` in ``signoff/pending``. The CPU seconds of every point
+in the whole CI run are in the README.
