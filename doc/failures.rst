@@ -55,7 +55,7 @@ Whole-macro benches
   checkerboard points to their end. Why Newton fails there is not known: the stop came at the
   same time whatever the step limit, while the eight outputs switched, so trtol=2 may only step
   round it.
-- **The stop that trtol=2 stepped round came from the bench, not the macro.** The eight load flops
+- **The bench's own load flops were one trigger of the stop that trtol=2 stepped round.** The eight load flops
   of the bench and its fifteen input buffers hung on the 2-ohm supply that fed the macro, and the
   flops all switched inside one oversized step on the first read where every output rose. The
   bit-counting benches (readwrite, checkerboard, supply_current) now drive each input from a PWL
@@ -64,6 +64,7 @@ Whole-macro benches
   bench keeps its kit buffers and flops, on that separate bench supply. With the default trtol the
   checkerboard deck, run by ``signoff sim`` at tt and 1.08 V from a scratch configuration, ran to
   its end with 512 bits and no error, in 935.7 CPU seconds with other runs sharing the cores.
+  Other points still stopped, as the next two entries tell.
 - **With the thick-oxide cell, three of the ten checkerboard points stopped with "Timestep too
   small" on node vdd at the default settings.** In the whole run of ``.ci/run`` on commit 2e9d605
   they were fs at 1.32 V (12.2 ns), ss at 1.08 V (741.9 ns) and sf at 1.08 V (1345.9 ns). The fs
