@@ -64,7 +64,7 @@ Whole-macro benches
   bench keeps its kit buffers and flops, on that separate bench supply. With the default trtol the
   checkerboard deck, run by ``signoff sim`` at tt and 1.08 V from a scratch configuration, ran to
   its end with 512 bits and no error, in 935.7 CPU seconds with other runs sharing the cores.
-  Other points still stopped, as the next two entries tell.
+  Other points still stopped, as the next entry tells.
 - **With the thick-oxide cell, three of the ten checkerboard points stopped with "Timestep too
   small" on node vdd at the default settings.** In the whole run of ``.ci/run`` on commit 2e9d605
   they were fs at 1.32 V (12.2 ns), ss at 1.08 V (741.9 ns) and sf at 1.08 V (1345.9 ns). The fs
@@ -74,9 +74,9 @@ Whole-macro benches
   in one state or the other. The whole-macro benches now start every cell in a defined state
   with ``.ic``, opposite to the first data written to it, and a cell never written stores 1.
 
-  The defined start cured the fs point, but the ss point at 1.08 V still stopped, at 752.4 ns,
-  in a read after retention. Copies of the failing deck with trtol=2 and with gear integration
-  both ran past that point (to 760 ns, where the copies were cut). We could not find why Newton
+  The defined start took the fs point past its stop, but the ss point at 1.08 V still stopped, at
+  752.4 ns, in a read after retention. Copies of the ss deck of that CI run with trtol=2 and with
+  gear integration both ran past 741.9 ns (to 760 ns, where the copies were cut). We could not find why Newton
   fails there in the time we had, so the bit-counting benches keep trtol=2, which took all ten
   points of the landed design through, and the cause stays open. The read access bench, which
   prints timing, runs at trtol=0.5 and never stopped.
