@@ -170,10 +170,12 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - The whole-macro benches stepped round a simulator stop with trtol=2 and cost too much. The
        stop came from the bench's eight load flops switching through the macro's supply.
      - Serious for the schedule
-     - Bit-counting benches drive through source resistances and load Q with a gate input on a bench
-       supply, at the default transient settings. The timing bench keeps its kit cells on the bench
-       supply and runs at trtol=0.5, within 5 ps of a converged reference at tt and ss.
-     - ``doc/simulation.rst`` (accuracy runs, CPU seconds of every whole-macro point).
+     - Bit-counting benches drive through source resistances, load Q with a gate input on a bench
+       supply and start every cell in a defined state. They still need trtol=2 at ss, 1.08 V, whose
+       stop is not explained (``doc/failures.rst``). The timing bench keeps its kit cells on the
+       bench supply and runs at trtol=0.5, within 5 ps of a converged reference at tt and ss.
+     - ``doc/simulation.rst`` (accuracy runs and cost). A checkerboard point is still over its CPU
+       budget (``checkerboard_cpu`` in ``signoff/pending``).
    * - R3.8
      - The periphery's retention current rested on the operating point, which can leave the control
        latches between states.
