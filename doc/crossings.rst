@@ -99,10 +99,10 @@ It exits 1 when any run fails, after the tables are written.
 Results
 -------
 
-These results come from one run of ``make crossings`` on commit 1896614 (the commit that added
-the script in its present form), on the schematic netlists with the wire loads that each bench
-sets. The 113 runs took 2038 CPU s and 1024 s of wall time with two at once, while other work
-shared the machine. Every run finished, and no run missed a check or an applicable row, so no
+These results come from one run of ``CROSSINGS_JOBS=6 make crossings`` on commit 2d70343, on the
+schematic netlists of the thick-oxide cell with the wire loads that each bench sets. The 113 runs
+took 2300 CPU s and 461 s of wall time with six at once, while a CI run shared the machine for
+its last minutes. Every run finished, and no run missed a check or an applicable row, so no
 block stops working at any crossing.
 
 The least favourable point of each bench, from the same run:
@@ -110,18 +110,19 @@ The least favourable point of each bench, from the same run:
 .. csv-table::
    :header: Bench, Figure, Value, Point
 
-   hold_snm, snm_mv (nominal), 311.63 mV, "fs, 85 C (1.08 and 1.32 V)"
-   half_select_snm, snm_mv at 1.08 V (nominal), 181.01 mV, "ff, 85 C, 1.08 V"
-   write_margin, margin_mv at 1.08 V (nominal), 290.75 mV, "sf, 0 C, 1.08 V"
-   column_rw, rbl_delay_ns / write_delay_ns, 0.494 / 0.386 ns, "ss, 0 C, 1.08 V"
-   column_stack, stack_margin_v, 0.432 V, "fs, 85 C, 1.08 V"
-   column_keeper, keeper_margin_v, 0.548 V, "sf, 0 C, 1.08 V"
-   column_couple, couple_margin_v, 0.418 V, "sf, 0 C, 1.08 V"
+   hold_snm, snm_mv (nominal), 340.21 mV, "fs, 85 C (1.08 and 1.32 V)"
+   half_select_snm, snm_mv at 1.08 V (nominal), 234.90 mV, "fs, 85 C, 1.08 V"
+   write_margin, margin_mv at 1.08 V (nominal), 249.58 mV, "ss, 0 C, 1.08 V"
+   column_rw, rbl_delay_ns, 0.572 ns, "ss, 0 C, 1.08 V"
+   column_rw, write_delay_ns, 1.397 ns, "sf, 85 C, 1.08 V"
+   column_stack, stack_margin_v, 0.428 V, "fs, 85 C, 1.08 V"
+   column_keeper, keeper_margin_v, 0.555 V, "sf, 0 C, 1.08 V"
+   column_couple, couple_margin_v, 0.371 V, "sf, 0 C, 1.08 V"
    column_sense, trip_n060_ratio, 0.416 to 0.498 of VDD, "fs, 85 C, 1.32 V to sf, 0 C, 1.08 V"
-   column_mux, mux_delay_ps, 169 ps, "ss, 0 C, 1.08 V"
-   decoder, wwl_delay_fall_ns, 0.282 ns, "ss, 0 C, 1.08 V"
-   decoder, standby_na, 294 nA, "ff, 85 C, 1.08 V"
-   ctrl, le_margin_ns over two_gates_ns, 0.242 against 0.133 ns, "sf, 85 C, 1.32 V"
+   column_mux, mux_delay_ps, 221 ps, "ss, 0 C, 1.08 V"
+   decoder, wwl_delay_fall_ns, 0.331 ns, "ss, 0 C, 1.08 V"
+   decoder, standby_na, 293 nA, "ff, 85 C, 1.08 V"
+   ctrl, le_margin_ns over two_gates_ns, 0.200 against 0.133 ns, "sf, 85 C, 1.32 V"
    ctrl, hold_margin_ns, 0.058 ns, "ss, 0 C, 1.08 V"
 
 Some notes on the figures:
@@ -129,15 +130,15 @@ Some notes on the figures:
 - Hold SNM is the same at 1.08 and 1.32 V at every process and temperature. In the hold bench
   VDD reaches the cell only on RBL, at the drain of the read driver whose gate is Q, so no current
   of the field depends on it. The VDD-high retention points repeat the low ones.
-- The lowest hold SNM sits at 85 C (fs 311.63, ff 311.94 mV) and the lowest half-select SNM at ff,
-  85 C, 1.08 V. The write margin is lowest at sf, 0 C, 1.08 V. All three are nominal figures and
-  well above their limits, but the rows themselves are mean minus 3 sigma, which this run does
-  not give.
+- The write takes longest at sf, 85 C, 1.08 V (1.397 ns from the wordline to the flip), because
+  the thick-oxide pass gate and write enable are slow at low supply. The write phase is about
+  4.5 ns.
 - The sense trip of the read port stays at or below 0.5 VDD at every point, as its size intends,
-  and falls to 0.416 VDD at fs, 85 C, 1.32 V. A low trip costs read time and helps against
-  coupling, and column_couple keeps at least 0.418 V to the trip.
-- The control's latch-enable margin exceeds two gate delays by at least 0.109 ns, at sf, 85 C,
-  1.32 V. The least absolute margin, 0.238 ns, is at sf, 0 C, 1.32 V.
+  and falls to 0.416 VDD at fs, 85 C, 1.32 V. column_couple keeps at least 0.371 V to the trip.
+- The control's latch-enable margin exceeds two gate delays by at least 0.066 ns, at sf, 85 C,
+  1.32 V. An earlier run of the same script on commit db009d2, with the replica loaded like the
+  write wordline, gave only 0.005 ns there, which led to the replica carrying the heavier read
+  wordline's load (``doc/control.rst``).
 - column_rw gave the same figures with res and cap wcs and with res and cap bcs at ss, 0 C,
   1.08 V.
 
@@ -151,7 +152,8 @@ What was not run
 - The stretch row at 0.7 V retention (hold_snm_0v7).
 - column_leak and the whole-macro benches (readwrite, checkerboard, read_access,
   supply_current, leakage). They are not the shortest bench of a block. In CI the checkerboard
-  runs at every corner at both supply ends, and read access at ss at both temperature ends.
+  runs at every corner at both supply ends, and read access at every corner and at ss at both
+  temperature ends.
 - Any extracted netlist, since no block is drawn yet.
 
 Tables
@@ -160,23 +162,23 @@ Tables
 The tables below are ``build/crossings/crossings.rst`` as that run wrote it. Figures are
 as signoff printed them, in the units of their names.
 
-Written by scripts/crossings.tcl (make crossings) on commit 1896614.
-113 runs, 2038 CPU s, 1024 s wall, at most 2 at once.
+Written by scripts/crossings.tcl (make crossings) on commit 2d70343.
+113 runs, 2300 CPU s, 461 s wall, at most 6 at once.
 
 .. csv-table::
    :header: Bench, Runs, Pass, Fail, No check, CPU s
 
-   hold_snm, 12, 12, 0, 0, 17
-   half_select_snm, 10, 6, 0, 4, 16
-   write_margin, 10, 6, 0, 4, 15
-   column_rw, 11, 11, 0, 0, 460
-   column_stack, 10, 10, 0, 0, 68
-   column_keeper, 10, 10, 0, 0, 23
-   column_couple, 10, 10, 0, 0, 70
-   column_sense, 10, 0, 0, 10, 12
+   hold_snm, 12, 12, 0, 0, 16
+   half_select_snm, 10, 6, 0, 4, 15
+   write_margin, 10, 6, 0, 4, 14
+   column_rw, 11, 11, 0, 0, 513
+   column_stack, 10, 10, 0, 0, 80
+   column_keeper, 10, 10, 0, 0, 24
+   column_couple, 10, 10, 0, 0, 135
+   column_sense, 10, 0, 0, 10, 11
    column_mux, 10, 10, 0, 0, 16
-   decoder, 10, 10, 0, 0, 806
-   ctrl, 10, 10, 0, 0, 535
+   decoder, 10, 10, 0, 0, 854
+   ctrl, 10, 10, 0, 0, 623
 
 hold_snm (bit cell)
 ~~~~~~~~~~~~~~~~~~~
@@ -186,18 +188,18 @@ Checks: snm_mv >= 60 (row hold_snm, nominal against the row's limit).
 .. csv-table::
    :header: Crossing, snm_mv, lobe0_mv, lobe1_mv, Result
 
-   "ss, 0 C, 1.08 V", 356.99, 356.99, 356.99, pass
-   "ff, 85 C, 1.08 V", 311.94, 311.94, 311.94, pass
-   "sf, 0 C, 1.08 V", 345.37, 345.37, 345.37, pass
-   "sf, 0 C, 1.32 V", 345.37, 345.37, 345.37, pass
-   "sf, 85 C, 1.08 V", 331.74, 331.74, 331.74, pass
-   "sf, 85 C, 1.32 V", 331.74, 331.74, 331.74, pass
-   "fs, 0 C, 1.08 V", 331.35, 331.35, 331.35, pass
-   "fs, 0 C, 1.32 V", 331.35, 331.35, 331.35, pass
-   "fs, 85 C, 1.08 V", 311.63, 311.63, 311.63, pass
-   "fs, 85 C, 1.32 V", 311.63, 311.63, 311.63, pass
-   "ff, 85 C, 1.32 V", 311.94, 311.94, 311.94, "pass (retention, VDD high)"
-   "ss, 0 C, 1.32 V", 356.99, 356.99, 356.99, "pass (retention, VDD high)"
+   "ss, 0 C, 1.08 V", 365.52, 365.52, 365.72, pass
+   "ff, 85 C, 1.08 V", 350.45, 350.45, 350.45, pass
+   "sf, 0 C, 1.08 V", 358.41, 358.41, 358.42, pass
+   "sf, 0 C, 1.32 V", 358.4, 358.4, 358.42, pass
+   "sf, 85 C, 1.08 V", 347.72, 347.72, 347.72, pass
+   "sf, 85 C, 1.32 V", 347.72, 347.72, 347.72, pass
+   "fs, 0 C, 1.08 V", 342.42, 342.42, 342.43, pass
+   "fs, 0 C, 1.32 V", 342.4, 342.4, 342.43, pass
+   "fs, 85 C, 1.08 V", 340.21, 340.21, 340.21, pass
+   "fs, 85 C, 1.32 V", 340.21, 340.21, 340.21, pass
+   "ff, 85 C, 1.32 V", 350.45, 350.45, 350.45, "pass (retention, VDD high)"
+   "ss, 0 C, 1.32 V", 365.48, 365.48, 365.73, "pass (retention, VDD high)"
 
 half_select_snm (bit cell)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,16 +209,16 @@ Checks: snm_mv >= 60 (row half_select_snm, nominal against the row's limit).
 .. csv-table::
    :header: Crossing, snm_mv, lobe0_mv, lobe1_mv, Result
 
-   "ss, 0 C, 1.08 V", 253.66, 253.66, 253.66, pass
-   "ff, 85 C, 1.08 V", 181.01, 181.01, 181.01, pass
-   "sf, 0 C, 1.08 V", 254.51, 254.51, 254.51, pass
-   "sf, 0 C, 1.32 V", 287.53, 287.53, 287.53, "ran, no check"
-   "sf, 85 C, 1.08 V", 231.3, 231.3, 231.3, pass
-   "sf, 85 C, 1.32 V", 258.11, 258.11, 258.11, "ran, no check"
-   "fs, 0 C, 1.08 V", 210.26, 210.26, 210.26, pass
-   "fs, 0 C, 1.32 V", 238.7, 238.7, 238.7, "ran, no check"
-   "fs, 85 C, 1.08 V", 182.25, 182.25, 182.25, pass
-   "fs, 85 C, 1.32 V", 203.43, 203.43, 203.43, "ran, no check"
+   "ss, 0 C, 1.08 V", 275.33, 275.33, 275.33, pass
+   "ff, 85 C, 1.08 V", 235.31, 235.31, 235.31, pass
+   "sf, 0 C, 1.08 V", 290.28, 290.28, 290.28, pass
+   "sf, 0 C, 1.32 V", 335.12, 335.12, 335.12, "ran, no check"
+   "sf, 85 C, 1.08 V", 279.08, 279.08, 279.08, pass
+   "sf, 85 C, 1.32 V", 309.17, 309.17, 309.17, "ran, no check"
+   "fs, 0 C, 1.08 V", 250.59, 250.59, 250.59, pass
+   "fs, 0 C, 1.32 V", 289.02, 289.02, 289.02, "ran, no check"
+   "fs, 85 C, 1.08 V", 234.9, 234.9, 234.9, pass
+   "fs, 85 C, 1.32 V", 258.01, 258.01, 258.01, "ran, no check"
 
 write_margin (bit cell)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,16 +228,16 @@ Checks: margin_mv >= 100 (row write_margin, nominal against the row's limit).
 .. csv-table::
    :header: Crossing, write0_mv, write1_mv, margin_mv, Result
 
-   "ss, 0 C, 1.08 V", 303.66, 303.66, 303.66, pass
-   "ff, 85 C, 1.08 V", 407.44, 407.44, 407.44, pass
-   "sf, 0 C, 1.08 V", 290.75, 290.75, 290.75, pass
-   "sf, 0 C, 1.32 V", 421.4, 421.4, 421.4, "ran, no check"
-   "sf, 85 C, 1.08 V", 323.2, 323.2, 323.2, pass
-   "sf, 85 C, 1.32 V", 455.75, 455.75, 455.75, "ran, no check"
-   "fs, 0 C, 1.08 V", 385.79, 385.79, 385.79, pass
-   "fs, 0 C, 1.32 V", 516.43, 516.43, 516.43, "ran, no check"
-   "fs, 85 C, 1.08 V", 422.52, 422.52, 422.52, pass
-   "fs, 85 C, 1.32 V", 553.45, 553.45, 553.45, "ran, no check"
+   "ss, 0 C, 1.08 V", 249.58, 249.58, 249.58, pass
+   "ff, 85 C, 1.08 V", 361.98, 361.98, 361.98, pass
+   "sf, 0 C, 1.08 V", 251.76, 251.76, 251.76, pass
+   "sf, 0 C, 1.32 V", 397.51, 397.51, 397.51, "ran, no check"
+   "sf, 85 C, 1.08 V", 273.42, 273.42, 273.42, pass
+   "sf, 85 C, 1.32 V", 416.03, 416.03, 416.03, "ran, no check"
+   "fs, 0 C, 1.08 V", 338.17, 338.17, 338.17, pass
+   "fs, 0 C, 1.32 V", 487.26, 487.26, 487.26, "ran, no check"
+   "fs, 85 C, 1.08 V", 361.96, 361.96, 361.96, pass
+   "fs, 85 C, 1.32 V", 505.8, 505.8, 505.8, "ran, no check"
 
 column_rw (column)
 ~~~~~~~~~~~~~~~~~~
@@ -245,17 +247,17 @@ Checks: bit_errors == 0.
 .. csv-table::
    :header: Crossing, sense_trip_v, rbl_delay_ns, write_delay_ns, bits_read, bit_errors, Result
 
-   "ss, 0 C, 1.08 V", 0.50612, 0.49363, 0.38636, 32, 0, pass
-   "ff, 85 C, 1.08 V", 0.48668, 0.33633, 0.24842, 32, 0, pass
-   "sf, 0 C, 1.08 V", 0.53673, 0.40287, 0.36106, 32, 0, pass
-   "sf, 0 C, 1.32 V", 0.63094, 0.26594, 0.20828, 32, 0, pass
-   "sf, 85 C, 1.08 V", 0.52633, 0.42285, 0.3525, 32, 0, pass
-   "sf, 85 C, 1.32 V", 0.61793, 0.29943, 0.22446, 32, 0, pass
-   "fs, 0 C, 1.08 V", 0.47064, 0.36361, 0.25292, 32, 0, pass
-   "fs, 0 C, 1.32 V", 0.56552, 0.24974, 0.16482, 32, 0, pass
-   "fs, 85 C, 1.08 V", 0.45815, 0.39882, 0.2561, 32, 0, pass
-   "fs, 85 C, 1.32 V", 0.54931, 0.28604, 0.1783, 32, 0, pass
-   "ss (res bcs, cap bcs), 0 C, 1.08 V", 0.50612, 0.49363, 0.38636, 32, 0, "pass (res and cap bcs, pair of ss_0C_1.08V)"
+   "ss, 0 C, 1.08 V", 0.50234, 0.57228, 1.3936, 32, 0, pass
+   "ff, 85 C, 1.08 V", 0.48042, 0.44877, 0.88592, 32, 0, pass
+   "sf, 0 C, 1.08 V", 0.53514, 0.43963, 1.1846, 32, 0, pass
+   "sf, 0 C, 1.32 V", 0.62873, 0.27626, 0.61885, 32, 0, pass
+   "sf, 85 C, 1.08 V", 0.52627, 0.5076, 1.3974, 32, 0, pass
+   "sf, 85 C, 1.32 V", 0.61685, 0.35144, 0.77522, 32, 0, pass
+   "fs, 0 C, 1.08 V", 0.46398, 0.40239, 0.81886, 32, 0, pass
+   "fs, 0 C, 1.32 V", 0.55843, 0.27577, 0.48223, 32, 0, pass
+   "fs, 85 C, 1.08 V", 0.45301, 0.53071, 0.99288, 32, 0, pass
+   "fs, 85 C, 1.32 V", 0.5433, 0.36749, 0.60861, 32, 0, pass
+   "ss (res bcs, cap bcs), 0 C, 1.08 V", 0.50234, 0.57228, 1.3936, 32, 0, "pass (res and cap bcs, pair of ss_0C_1.08V)"
 
 column_stack (column)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -265,16 +267,16 @@ Checks: stack_margin_v > 0.
 .. csv-table::
    :header: Crossing, stack_trip_v, stack_delay_ns, stack_balance_v, stack_margin_v, precharge_ns, Result
 
-   "ss, 0 C, 1.08 V", 0.5086, 0.47736, 0.032202, 0.4764, 0.60248, pass
-   "ff, 85 C, 1.08 V", 0.48707, 0.2992, 0.034503, 0.45257, 0.33201, pass
-   "sf, 0 C, 1.08 V", 0.53768, 0.39121, 0.040604, 0.49708, 0.43553, pass
-   "sf, 0 C, 1.32 V", 0.63143, 0.24839, 0.046242, 0.58519, 0.25633, pass
-   "sf, 85 C, 1.08 V", 0.52694, 0.40336, 0.036559, 0.49038, 0.42085, pass
-   "sf, 85 C, 1.32 V", 0.61833, 0.27336, 0.043175, 0.57515, 0.27168, pass
-   "fs, 0 C, 1.08 V", 0.47161, 0.33212, 0.028931, 0.44268, 0.53257, pass
-   "fs, 0 C, 1.32 V", 0.56601, 0.22268, 0.03829, 0.52772, 0.30887, pass
-   "fs, 85 C, 1.08 V", 0.45877, 0.35154, 0.026557, 0.43221, 0.49712, pass
-   "fs, 85 C, 1.32 V", 0.5497, 0.24864, 0.03559, 0.51411, 0.32182, pass
+   "ss, 0 C, 1.08 V", 0.50982, 0.5403, 0.030722, 0.4791, 0.63216, pass
+   "ff, 85 C, 1.08 V", 0.48125, 0.35426, 0.033597, 0.44765, 0.35335, pass
+   "sf, 0 C, 1.08 V", 0.53761, 0.43345, 0.038103, 0.49951, 0.46198, pass
+   "sf, 0 C, 1.32 V", 0.62981, 0.25948, 0.041972, 0.58784, 0.27273, pass
+   "sf, 85 C, 1.08 V", 0.5277, 0.496, 0.038062, 0.48964, 0.44823, pass
+   "sf, 85 C, 1.32 V", 0.61767, 0.31013, 0.042653, 0.57502, 0.29055, pass
+   "fs, 0 C, 1.08 V", 0.46645, 0.36607, 0.026276, 0.44017, 0.55704, pass
+   "fs, 0 C, 1.32 V", 0.55949, 0.23168, 0.033516, 0.52597, 0.3264, pass
+   "fs, 85 C, 1.08 V", 0.45443, 0.42512, 0.0265, 0.42792, 0.52399, pass
+   "fs, 85 C, 1.32 V", 0.5441, 0.27964, 0.033647, 0.51046, 0.34135, pass
 
 column_keeper (column)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -284,16 +286,16 @@ Checks: keeper_margin_v > 0.
 .. csv-table::
    :header: Crossing, keeper_trip_v, keeper_rbl_min_v, keeper_so_max_v, keeper_margin_v, Result
 
-   "ss, 0 C, 1.08 V", 0.4953, 1.08, 1.1657e-6, 0.5847, pass
-   "ff, 85 C, 1.08 V", 0.48486, 1.0795, 2.7283e-6, 0.59466, pass
-   "sf, 0 C, 1.08 V", 0.53215, 1.08, 8.1925e-7, 0.54785, pass
-   "sf, 0 C, 1.32 V", 0.6286, 1.32, 5.3275e-7, 0.6914, pass
-   "sf, 85 C, 1.08 V", 0.5234, 1.08, 1.1736e-6, 0.55658, pass
-   "sf, 85 C, 1.32 V", 0.61606, 1.32, 1.4628e-6, 0.70391, pass
-   "fs, 0 C, 1.08 V", 0.466, 1.08, 1.5726e-6, 0.614, pass
-   "fs, 0 C, 1.32 V", 0.5632, 1.32, 1.261e-6, 0.75679, pass
-   "fs, 85 C, 1.08 V", 0.4552, 1.0798, 8.7289e-7, 0.6246, pass
-   "fs, 85 C, 1.32 V", 0.54747, 1.3198, 9.0189e-7, 0.77234, pass
+   "ss, 0 C, 1.08 V", 0.48003, 1.08, 3.0243e-7, 0.59997, pass
+   "ff, 85 C, 1.08 V", 0.47671, 1.0799, 2.2669e-6, 0.60323, pass
+   "sf, 0 C, 1.08 V", 0.52481, 1.08, 6.3198e-7, 0.55519, pass
+   "sf, 0 C, 1.32 V", 0.62378, 1.32, 1.0729e-6, 0.69621, pass
+   "sf, 85 C, 1.08 V", 0.51974, 1.08, 6.6857e-6, 0.56025, pass
+   "sf, 85 C, 1.32 V", 0.61303, 1.32, 1.4938e-6, 0.70697, pass
+   "fs, 0 C, 1.08 V", 0.45404, 1.08, 6.82e-7, 0.62596, pass
+   "fs, 0 C, 1.32 V", 0.55363, 1.32, 1.3268e-6, 0.76636, pass
+   "fs, 85 C, 1.08 V", 0.44667, 1.08, 5.7074e-7, 0.6333, pass
+   "fs, 85 C, 1.32 V", 0.53958, 1.32, 7.9515e-7, 0.78039, pass
 
 column_couple (column)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -303,16 +305,16 @@ Checks: couple_margin_v > 0.
 .. csv-table::
    :header: Crossing, couple_trip_v, couple_rbl_min_v, couple_so_max_v, couple_margin_v, Result
 
-   "ss, 0 C, 1.08 V", 0.5086, 0.95515, 0.00017617, 0.44655, pass
-   "ff, 85 C, 1.08 V", 0.48707, 0.94021, 0.00020355, 0.45314, pass
-   "sf, 0 C, 1.08 V", 0.53768, 0.95564, 0.00019515, 0.41796, pass
-   "sf, 0 C, 1.32 V", 0.63143, 1.1554, 0.00021978, 0.52393, pass
-   "sf, 85 C, 1.08 V", 0.52694, 0.94771, 0.00018754, 0.42077, pass
-   "sf, 85 C, 1.32 V", 0.61833, 1.1501, 0.00021873, 0.53173, pass
-   "fs, 0 C, 1.08 V", 0.47161, 0.94401, 0.00017773, 0.4724, pass
-   "fs, 0 C, 1.32 V", 0.56601, 1.148, 0.00020872, 0.58203, pass
-   "fs, 85 C, 1.08 V", 0.45877, 0.93805, 0.00015917, 0.47928, pass
-   "fs, 85 C, 1.32 V", 0.5497, 1.1431, 0.00019148, 0.59339, pass
+   "ss, 0 C, 1.08 V", 0.50982, 0.90688, 0.00082637, 0.39706, pass
+   "ff, 85 C, 1.08 V", 0.48125, 0.88887, 0.00070149, 0.40762, pass
+   "sf, 0 C, 1.08 V", 0.53761, 0.90865, 0.00086649, 0.37104, pass
+   "sf, 0 C, 1.32 V", 0.62981, 1.089, 0.00095182, 0.45916, pass
+   "sf, 85 C, 1.08 V", 0.5277, 0.90372, 0.00071258, 0.37602, pass
+   "sf, 85 C, 1.32 V", 0.61767, 1.0873, 0.00082728, 0.46962, pass
+   "fs, 0 C, 1.08 V", 0.46645, 0.88763, 0.00080946, 0.42118, pass
+   "fs, 0 C, 1.32 V", 0.55949, 1.0744, 0.00095318, 0.51487, pass
+   "fs, 85 C, 1.08 V", 0.45443, 0.88509, 0.00067078, 0.43067, pass
+   "fs, 85 C, 1.32 V", 0.5441, 1.0732, 0.00076817, 0.52904, pass
 
 column_sense (column)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -341,16 +343,16 @@ Checks: mux_errors == 0.
 .. csv-table::
    :header: Crossing, mux_errors, mux_delay_ps, Result
 
-   "ss, 0 C, 1.08 V", 0, 168.98, pass
-   "ff, 85 C, 1.08 V", 0, 86.547, pass
-   "sf, 0 C, 1.08 V", 0, 119.45, pass
-   "sf, 0 C, 1.32 V", 0, 71.04, pass
-   "sf, 85 C, 1.08 V", 0, 115.87, pass
-   "sf, 85 C, 1.32 V", 0, 72.999, pass
-   "fs, 0 C, 1.08 V", 0, 123.31, pass
-   "fs, 0 C, 1.32 V", 0, 71.854, pass
-   "fs, 85 C, 1.08 V", 0, 117.66, pass
-   "fs, 85 C, 1.32 V", 0, 72.838, pass
+   "ss, 0 C, 1.08 V", 0, 220.81, pass
+   "ff, 85 C, 1.08 V", 0, 103.09, pass
+   "sf, 0 C, 1.08 V", 0, 152.66, pass
+   "sf, 0 C, 1.32 V", 0, 86.883, pass
+   "sf, 85 C, 1.08 V", 0, 143.75, pass
+   "sf, 85 C, 1.32 V", 0, 85.71, pass
+   "fs, 0 C, 1.08 V", 0, 156.79, pass
+   "fs, 0 C, 1.32 V", 0, 86.876, pass
+   "fs, 85 C, 1.08 V", 0, 145.98, pass
+   "fs, 85 C, 1.32 V", 0, 85.757, pass
 
 decoder (decoder)
 ~~~~~~~~~~~~~~~~~
@@ -360,16 +362,16 @@ Checks: select_errors == 0.
 .. csv-table::
    :header: Crossing, select_errors, wwl_delay_rise_ns, wwl_delay_fall_ns, wwl_rise_time_ns, wwl_fall_time_ns, rwl_delay_rise_ns, rwl_delay_fall_ns, rwl_rise_time_ns, rwl_fall_time_ns, replica_lag_ns, standby_na, Result
 
-   "ss, 0 C, 1.08 V", 0, 0.24533, 0.28153, 0.22288, 0.20849, 0.23545, 0.26695, 0.19389, 0.19151, 0.19579, 30.756, pass
-   "ff, 85 C, 1.08 V", 0, 0.15953, 0.17723, 0.15948, 0.15808, 0.15118, 0.16723, 0.14668, 0.13596, 0.10159, 293.68, pass
-   "sf, 0 C, 1.08 V", 0, 0.19115, 0.21914, 0.17322, 0.18646, 0.18383, 0.20582, 0.15615, 0.16596, 0.12137, 40.547, pass
-   "sf, 0 C, 1.32 V", 0, 0.12614, 0.14725, 0.12903, 0.12999, 0.11994, 0.13776, 0.11436, 0.1127, 0.080832, 36.276, pass
-   "sf, 85 C, 1.08 V", 0, 0.19169, 0.22114, 0.17832, 0.19475, 0.18398, 0.20709, 0.16201, 0.17301, 0.12066, 137.63, pass
-   "sf, 85 C, 1.32 V", 0, 0.13295, 0.15569, 0.13973, 0.1345, 0.12643, 0.14604, 0.12622, 0.12491, 0.083708, 152.4, pass
-   "fs, 0 C, 1.08 V", 0, 0.2025, 0.22544, 0.20628, 0.16616, 0.19287, 0.21485, 0.1827, 0.15104, 0.15442, 48.447, pass
-   "fs, 0 C, 1.32 V", 0, 0.13281, 0.14635, 0.14708, 0.1166, 0.1258, 0.13798, 0.12947, 0.10225, 0.095987, 46.271, pass
-   "fs, 85 C, 1.08 V", 0, 0.20432, 0.22519, 0.21501, 0.174, 0.19402, 0.21368, 0.18601, 0.15431, 0.15142, 94.993, pass
-   "fs, 85 C, 1.32 V", 0, 0.14377, 0.15571, 0.15835, 0.12863, 0.13427, 0.14673, 0.13968, 0.11819, 0.092355, 100.9, pass
+   "ss, 0 C, 1.08 V", 0, 0.27623, 0.33147, 0.3078, 0.27503, 0.32476, 0.40613, 0.42128, 0.3613, 0.12484, 33.791, pass
+   "ff, 85 C, 1.08 V", 0, 0.17963, 0.21899, 0.22783, 0.21482, 0.21854, 0.28092, 0.31809, 0.29046, 0.025313, 293.28, pass
+   "sf, 0 C, 1.08 V", 0, 0.21366, 0.26296, 0.23195, 0.24838, 0.2462, 0.33959, 0.31222, 0.32832, 0.065232, 37.138, pass
+   "sf, 0 C, 1.32 V", 0, 0.14279, 0.18148, 0.17521, 0.17627, 0.16145, 0.23754, 0.24793, 0.23282, 0.038269, 40.77, pass
+   "sf, 85 C, 1.08 V", 0, 0.21678, 0.27124, 0.24671, 0.26404, 0.25132, 0.35006, 0.33523, 0.35202, 0.042164, 134.22, pass
+   "sf, 85 C, 1.32 V", 0, 0.15354, 0.1955, 0.19089, 0.19529, 0.17615, 0.25682, 0.26892, 0.26554, 0.020953, 155.32, pass
+   "fs, 0 C, 1.08 V", 0, 0.23242, 0.26525, 0.29522, 0.2182, 0.27692, 0.33174, 0.41052, 0.28704, 0.094492, 46.191, pass
+   "fs, 0 C, 1.32 V", 0, 0.15251, 0.17765, 0.21657, 0.15715, 0.1849, 0.2274, 0.31, 0.21176, 0.050532, 52.743, pass
+   "fs, 85 C, 1.08 V", 0, 0.23776, 0.26866, 0.31147, 0.23562, 0.28195, 0.339, 0.43257, 0.31332, 0.078128, 89.37, pass
+   "fs, 85 C, 1.32 V", 0, 0.16656, 0.19084, 0.23413, 0.17932, 0.20058, 0.24394, 0.33846, 0.24181, 0.040356, 105.67, pass
 
 ctrl (control)
 ~~~~~~~~~~~~~~
@@ -379,16 +381,16 @@ Checks: function_errors == 0; hold_margin_ns > 0; le_margin_ns > two_gates_ns.
 .. csv-table::
    :header: Crossing, function_errors, le_margin_ns, two_gates_ns, hold_margin_ns, clk_to_rph_ns, clk_to_rwl_ns, Result
 
-   "ss, 0 C, 1.08 V", 0, 0.52657, 0.24374, 0.058104, 0.36751, 0.62286, pass
-   "ff, 85 C, 1.08 V", 0, 0.28698, 0.15671, 0.067356, 0.23202, 0.39258, pass
-   "sf, 0 C, 1.08 V", 0, 0.37747, 0.1925, 0.062729, 0.28382, 0.48081, pass
-   "sf, 0 C, 1.32 V", 0, 0.23829, 0.12701, 0.073153, 0.18606, 0.3111, pass
-   "sf, 85 C, 1.08 V", 0, 0.36332, 0.19212, 0.061517, 0.28342, 0.47908, pass
-   "sf, 85 C, 1.32 V", 0, 0.24163, 0.13309, 0.072079, 0.19533, 0.32607, pass
-   "fs, 0 C, 1.08 V", 0, 0.41824, 0.19966, 0.060198, 0.30318, 0.51172, pass
-   "fs, 0 C, 1.32 V", 0, 0.25792, 0.13071, 0.072798, 0.19654, 0.32991, pass
-   "fs, 85 C, 1.08 V", 0, 0.40479, 0.19975, 0.060277, 0.30348, 0.51158, pass
-   "fs, 85 C, 1.32 V", 0, 0.26388, 0.13827, 0.071639, 0.20711, 0.34719, pass
+   "ss, 0 C, 1.08 V", 0, 0.48574, 0.24374, 0.058276, 0.38169, 0.73089, pass
+   "ff, 85 C, 1.08 V", 0, 0.23858, 0.15683, 0.067179, 0.2409, 0.46568, pass
+   "sf, 0 C, 1.08 V", 0, 0.33045, 0.19256, 0.062638, 0.29369, 0.55609, pass
+   "sf, 0 C, 1.32 V", 0, 0.20382, 0.12696, 0.073451, 0.19308, 0.36404, pass
+   "sf, 85 C, 1.08 V", 0, 0.30411, 0.1919, 0.061517, 0.2935, 0.55748, pass
+   "sf, 85 C, 1.32 V", 0, 0.19967, 0.13318, 0.071837, 0.20278, 0.38529, pass
+   "fs, 0 C, 1.08 V", 0, 0.38212, 0.19982, 0.060136, 0.3158, 0.60827, pass
+   "fs, 0 C, 1.32 V", 0, 0.22887, 0.13073, 0.072685, 0.20506, 0.39786, pass
+   "fs, 85 C, 1.08 V", 0, 0.35831, 0.19999, 0.060441, 0.31642, 0.6141, pass
+   "fs, 85 C, 1.32 V", 0, 0.22797, 0.13818, 0.071856, 0.21607, 0.42447, pass
 
 No bench netlist instantiates a kit resistor or capacitor (ptap1, ntap1, rparasitic, rsil, rmod_rsil, rhigh, rmod_rhigh, rppd, res_rppd, cparasitic, cmim_core, cap_cmim, cap_rfcmim), so the res and cap corners cannot move a figure.
 
