@@ -78,8 +78,8 @@ XDEC AL1 AL2 AL3 AL4 WPH RPH
 XWIRES AL1 AL2 AL3 AL4 WPH RPH SEL SELB RWLR DO0 DO1 DO2 DO3 DO4 DO5 DO6 DO7 PCH_B WEN0 WEN1
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DLB0 DLB1 DLB2 DLB3 DLB4 DLB5 DLB6 DLB7 VSS cambra_wires
 CPCH PCH_B VSS 80f    ; 48 precharge gates, the earlier lump less its wire
-CWEN0 WEN0 VSS 12f    ; 16 enable gates of 0.50/0.13
-CWEN1 WEN1 VSS 12f
+CWEN0 WEN0 VSS 40f    ; 16 thick-oxide enable gates of 1.00/0.45, about 4.6 fF/um2 and overlap
+CWEN1 WEN1 VSS 40f
 CSEL SEL VSS 8f       ; 16 mux gates of 0.30/0.13
 CSELB SELB VSS 8f
 CDL0 DL0 VSS 2f      ; 2 data gates of 0.50/0.13
