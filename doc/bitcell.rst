@@ -395,6 +395,10 @@ The reference runs copy the deck to work/ with
 converged setting. They took 433 to 487 CPU seconds each and agree with
 that deck within 6 ps, so it was used for the other points. The landed thin-oxide cell read in 2.012 and 1.952 ns.
 
+On the macro as it stands (floorplan wire loads, the read access bench of ``doc/simulation.rst``
+at trtol=0.5 with every unselected cell storing 1), the whole ``.ci/run`` on a clean clone of
+commit e713215 gave 2.887 ns at ss, 0 C and 2.986 ns at ss, 85 C.
+
 Every point meets the 5 ns row. Against the 3.5 ns stretch row, which is
 judged on the extracted column, the schematic leaves 0.49 ns at 85 C. The
 slow case is a read of 1 in an even column. Probing that read at ss, 85 C

@@ -49,38 +49,43 @@ the rising edge and may change 0.1 ns after it. The SPICE subcircuit is `cambra`
 
 ## Results
 
-Every figure below comes from one run of `make test` (the tool tests, then
-`signoff run signoff/cambra.toml`) on commit edb8e0a, on 2026-12-25, which ended SIGNOFF OPEN.
-All are simulated on the schematic: the column is not drawn yet, so no figure comes from an
-extracted layout, and the real-number model is not built, so none comes from the model. The SNM
-rows give mean minus 3 sigma of 30 mismatch samples at each of the five corners; the table gives
-the worst corner, as signoff judged it, and in brackets the tt value, worked out with the same
-statistic from that run's 30 sample logs at tt.
+Every figure below comes from one run of `.ci/run` (the build, the tool tests, then
+`signoff run signoff/cambra.toml`) on a clean clone of commit e713215 with an empty HOME, on
+2026-12-26, which ended SIGNOFF OPEN. All are simulated on the schematic with the thick-oxide
+storage core: the column is not drawn yet, so no figure comes from an extracted layout, and the
+real-number model is not built, so none comes from the model. The SNM rows give mean minus
+3 sigma of 30 mismatch samples at each of the five corners. The table gives the worst corner, as
+signoff judged it, and in brackets the tt value, worked out with the same statistic from that
+run's 30 sample logs at tt.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
-| hold_snm, 0.8 V retention | at least 60 mV | 285.0 mV at fs (tt 321.2) | met |
-| half_select_snm, 1.08 V | at least 60 mV | 138.0 mV at ff (tt 181.0) | met |
-| write_margin, 1.08 V | at least 100 mV | 220.5 mV at sf (tt 281.5) | met |
-| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.012 ns at 0 C, 1.952 ns at 85 C | met on the schematic; the extracted column is pending (`read_access_extracted`) |
-| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | met |
-| checkerboard_bits | at least 512 | 512 at all ten points | met |
-| retention_leakage, ff, 85 C | at most 1000 nA | 437.2 nA (VDD 107.0, VDDA 330.2; periphery 1036 nA, printed apart) | met |
-| supply_current, tt, 50 MHz | at most 120 uA | 65.8 uA (VDD 59.0, VDDA 6.8) | met |
-| function_typical, tt | 0 bit errors | 0 | met |
-| function_typical_bits, tt | at least 64 | 512 | met |
-| function_typical_all_words (own row), tt | at least 512 | 512 | met |
-| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 246.6 mV at fs (tt 279.4) | met |
-| read_access_fast (stretch) | at most 3.5 ns | 2.012 ns | met on the schematic |
+| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | met |
+| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | met |
+| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | met |
+| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | met on the schematic; the extracted column is pending (`read_access_extracted`) |
+| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | RA_LE | met |
+| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | CB_ERR | CB_MET |
+| checkerboard_bits | at least 512 | CB_BITS | CB_MET |
+| retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA (VDD 13.38, VDDA 4.75; periphery 1035.6 nA, printed apart) | met |
+| supply_current, tt, 50 MHz | at most 120 uA | SC | met |
+| function_typical, tt | 0 bit errors | RW_ERR | met |
+| function_typical_bits, tt | at least 64 | RW_BITS | met |
+| function_typical_all_words (own row), tt | at least 512 | RW_BITS | met |
+| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | met |
+| read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | met on the schematic |
 | model_access | at most 15 % | no figure: the model is not built | pending |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | as specified | no figure: the logic bench and the flow script are not built | pending |
 
-The same run printed the margin from RWLR low to the first latch output move (design review DR1):
-0.318 ns in readwrite at tt and 0.208 to 0.546 ns over the ten checkerboard points. Each
-whole-macro bench printed its CPU time with eight runs sharing the cores: a checkerboard point
-2562 to 3049 s, readwrite 2949 s, supply_current 334 s and read_access 263 to 276 s. A
-checkerboard point is over the plan's budget of 20 CPU minutes and stands as `checkerboard_cpu`
-in `signoff/pending`.
+The retention leakage of the array splits by path into 2.90 nA in the cell cores, 1.42 nA from
+the write bitlines into the cells, 3.63 nA from the read bitlines into the cells, 9.75 nA in the
+read ports and 0.42 nA in the write ports (per-path probes of the leakage bench, same run). The
+periphery's standby current is what a user adds to the array's for the whole macro in retention.
+
+Each whole-macro bench printed its CPU time with eight runs sharing the cores: CPU_LINE
+Run alone at the default trtol, a checkerboard point cost 965 CPU seconds (`doc/simulation.rst`),
+still over the budget of 15 CPU minutes, which stands as `checkerboard_cpu` in `signoff/pending`.
+The whole `.ci/run` took CI_WALL.
 
 ## Commands
 
