@@ -64,14 +64,14 @@ run's 30 sample logs at tt.
 | half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | met |
 | write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | met |
 | read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | met on the schematic; the extracted column is pending (`read_access_extracted`) |
-| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | RA_LE | met |
-| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | CB_ERR | CB_MET |
-| checkerboard_bits | at least 512 | CB_BITS | CB_MET |
+| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | 0.060 ns at ff (0.172 ns against two gate delays of 0.111 ns; tt 0.133) | met |
+| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | met |
+| checkerboard_bits | at least 512 | 512 at all ten points | met |
 | retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA (VDD 13.38, VDDA 4.75; periphery 1035.6 nA, printed apart) | met |
-| supply_current, tt, 50 MHz | at most 120 uA | SC | met |
-| function_typical, tt | 0 bit errors | RW_ERR | met |
-| function_typical_bits, tt | at least 64 | RW_BITS | met |
-| function_typical_all_words (own row), tt | at least 512 | RW_BITS | met |
+| supply_current, tt, 50 MHz | at most 120 uA | 70.38 uA (VDD 63.33, VDDA 7.05; the bench's own cells on a separate supply) | met |
+| function_typical, tt | 0 bit errors | 0 | met |
+| function_typical_bits, tt | at least 64 | 512 | met |
+| function_typical_all_words (own row), tt | at least 512 | 512 | met |
 | hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | met |
 | read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | met on the schematic |
 | model_access | at most 15 % | no figure: the model is not built | pending |
@@ -82,10 +82,11 @@ the write bitlines into the cells, 3.63 nA from the read bitlines into the cells
 read ports and 0.42 nA in the write ports (per-path probes of the leakage bench, same run). The
 periphery's standby current is what a user adds to the array's for the whole macro in retention.
 
-Each whole-macro bench printed its CPU time with eight runs sharing the cores: CPU_LINE
-Run alone at the default trtol, a checkerboard point cost 965 CPU seconds (`doc/simulation.rst`),
+Each whole-macro bench printed its CPU time with up to eight runs sharing the cores: a
+checkerboard point 1541.6 to 1770.9 s (trtol=2), readwrite 1673.6 s, read_access 257.1 to
+327.5 s (trtol=0.5), supply_current 224.7 s. Run alone at the default trtol, a checkerboard point cost 965 CPU seconds (`doc/simulation.rst`),
 still over the budget of 15 CPU minutes, which stands as `checkerboard_cpu` in `signoff/pending`.
-The whole `.ci/run` took CI_WALL.
+The whole `.ci/run` took 3507 s of wall time on the 8-core machine.
 
 ## Commands
 
