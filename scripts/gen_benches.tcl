@@ -193,9 +193,9 @@ proc range {prefix count} {
 # Bit-counting benches drive each input from a PWL source behind the output resistance of a kit
 # buffer and load each Q with the next stage's input, all off the macro's supply. The timing bench
 # keeps kit buffers and load flops, on a bench supply of their own.
-# The bit-counting benches keep trtol=2. At the default the checkerboard at ss, 1.08 V still stopped
-# with 'Timestep too small' on the supply node in a read after retention, with every cell started
-# in a defined state, and why Newton fails there is not known (doc/failures.rst).
+# The bit-counting benches keep trtol=2. At the default the checkerboard at ss and sf, 1.08 V
+# stopped with 'Timestep too small' in a read after retention: a Newton iterate turned NaN and
+# ngspice carried it into every retry at a smaller step (doc/failures.rst).
 set options(source) ".option klu trtol=2"
 set options(kit) ".option klu trtol=0.5"
 set drive(CLK) 1k   ;# sg13g2_buf_4, from the slope of its Liberty delay table

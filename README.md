@@ -84,9 +84,12 @@ periphery's standby current is what a user adds to the array's for the whole mac
 
 Each whole-macro bench printed its CPU time with up to eight runs sharing the cores: a
 checkerboard point 1541.6 to 1770.9 s (trtol=2), readwrite 1673.6 s, read_access 257.1 to
-327.5 s (trtol=0.5), supply_current 224.7 s. Run alone at the default trtol, a checkerboard point cost 965 CPU seconds (`doc/simulation.rst`),
-still over the budget of 15 CPU minutes, which stands as `checkerboard_cpu` in `signoff/pending`.
-The whole `.ci/run` took 3507 s of wall time on the 8-core machine.
+327.5 s (trtol=0.5), supply_current 224.7 s. Run alone, a checkerboard point at tt, 1.08 V cost
+1508.8 CPU seconds at the committed trtol=2 (commit 81b172e) and 965.2 s at the default trtol
+(commit 9d86ae7), both over the budget of 15 CPU minutes, which stands as `checkerboard_cpu` in
+`signoff/pending` (`doc/simulation.rst`). The whole `.ci/run` took 3507 s of wall time on the
+8-core machine; the ten checkerboard points alone need about 250 CPU minutes, more than a 2-core
+machine gives in the 120 minutes of CI.
 
 ## Commands
 
