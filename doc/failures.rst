@@ -80,10 +80,10 @@ Whole-macro benches
   fails there in the time we had, so the bit-counting benches keep trtol=2, which took all ten
   points of the landed design through, and the cause stays open. The read access bench, which
   prints timing, runs at trtol=0.5 and never stopped.
-- **The stop at ss and sf, 1.08 V is a NaN in a Newton iterate that ngspice carries into every
-  retry.** All runs below were made with ``signoff sim``
-  from a scratch configuration, on copies of ``benches/checkerboard.sp`` of commit 81b172e changed
-  only where a line is named, with eight to eleven runs sharing the cores.
+- **The stop at ss, 1.08 V is a NaN in a Newton iterate that ngspice carries into every retry.**
+  All runs below were made with ``signoff sim`` from a scratch configuration, on copies of
+  ``benches/checkerboard.sp`` of commit 81b172e changed only where a line is named, with eight to
+  eleven runs sharing the cores.
 
   At the default settings (trapezoidal, trtol 7, KLU) eight of the ten points ran to the end with
   512 bits and no error (1,001 to 1,143 CPU s); ss at 1.08 V stopped at 752.392 ns and sf at
@@ -92,11 +92,12 @@ Whole-macro benches
   long (751.898 to 752.392 ns) and held the whole switching of the eight output latches (their
   internal node fell from 1.087 V to 0.26 to 0.45 V inside it) while the sense outputs and the
   DO lines rose; the next step failed Newton at every size down to 2.5e-21 s. The nodes just
-  switched (the Q loads, the decoder phase line, the latch gates) alternated by up to 0.17 V from
-  one timepoint to the next, the ringing of the trapezoidal rule. For a node of 1 to 2 fF (our
-  estimate for the latch's internal node) the charge tolerance (chgtol, 1e-14 C, about ten times
-  the node's charge) sets the truncation bound, and from the saved voltages of that node the bound
-  allowed a step of 0.65 to 0.9 ns, so the 494 ps step was accepted.
+  switched (the load inverters' outputs, the decoder phase line, nodes of the control)
+  alternated by up to 0.17 V from one timepoint to the next, the ringing of the trapezoidal rule.
+  For a node of 1 to 2 fF (our estimate for the latch's internal node) the charge tolerance
+  (chgtol, 1e-14 C, about ten times the node's charge) sets the truncation bound, and from the
+  saved voltages of that node the bound allowed a step of 0.65 to 0.9 ns, so the 494 ps step was
+  accepted.
 
   None of these single changes removed the stop: the Sparse solver instead of KLU (stopped at
   741.938 ns); gear integration (ran nine points to the end at 1,403 to 1,559 CPU s, about 40%
@@ -119,10 +120,11 @@ Whole-macro benches
   752.392 ns, and just before the stop warned ten times "non-convergence, node vdd is nan". So a
   Newton iterate of the step after 752.392 ns became NaN, and the retries at smaller steps gave
   the same warning until the warnings ran out. From the OSDI interface's source
-  (``src/osdi/osdiload.c`` in the copy of the ngspice repository that we read), a PSP device evaluates at the previous Newton iterate, not at the accepted
-  solution, so after a NaN iterate each retry starts from NaN whatever its step, and by
-  ``niconv.c`` a NaN leaves the node named from the last check that was not NaN. Which device
-  first returned NaN, and why at that iterate, we could not see. Smaller steps (trtol=2) have so
-  far kept the iterates from it. The
-  bit-counting benches keep trtol=2, which took all ten points through in the whole runs on commits
-  edb8e0a and e713215, and the stop stays open as ``checkerboard_stop`` in ``signoff/pending``.
+  (``src/osdi/osdiload.c`` in the copy of the ngspice repository that we read), a PSP device
+  evaluates at the previous Newton iterate, not at the accepted solution, so after a NaN iterate
+  each retry starts from NaN whatever its step, and by ``niconv.c`` a NaN leaves the node named
+  from the last check that was not NaN. Which device first returned NaN, and why at that iterate,
+  we could not see, and the sf stop was not rerun this way. Smaller steps (trtol=2) have so far
+  kept the iterates from it. The bit-counting benches keep trtol=2, which took all ten points
+  through in the whole runs on commits edb8e0a and e713215, and the stop stays open as
+  ``checkerboard_stop`` in ``signoff/pending``.
