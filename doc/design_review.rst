@@ -172,8 +172,8 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - Serious for the schedule
      - Bit-counting benches drive through source resistances, load Q with a gate input on a bench
        supply and start every cell in a defined state. They still need trtol=2 at ss and sf,
-       1.08 V, where at the default a Newton iterate turns NaN (seen at ss) and ngspice carries it
-       into every retry (``doc/failures.rst``, ``checkerboard_stop`` in ``signoff/pending``). The timing
+       1.08 V, where at the default a Newton iterate turns NaN and ngspice carries it into every
+       retry (``doc/failures.rst``, ``checkerboard_stop`` in ``signoff/pending``). The timing
        bench keeps its kit cells on the bench supply and runs at trtol=0.5, within 5 ps of a
        converged reference at tt and ss on the thin-oxide and the thick-oxide cell's netlists.
      - ``doc/simulation.rst`` (accuracy runs and cost). A checkerboard point is still over its CPU

@@ -80,8 +80,8 @@ Whole-macro benches
   fails there in the time we had, so the bit-counting benches keep trtol=2, which took all ten
   points of the landed design through, and the cause stays open. The read access bench, which
   prints timing, runs at trtol=0.5 and never stopped.
-- **The stop at ss, 1.08 V is a NaN in a Newton iterate that ngspice carries into every retry.**
-  All runs below were made with ``signoff sim`` from a scratch configuration, on copies of
+- **The stops at ss and sf, 1.08 V are a NaN in a Newton iterate that ngspice carries into every
+  retry.** All runs below were made with ``signoff sim`` from a scratch configuration, on copies of
   ``benches/checkerboard.sp`` of commit 81b172e changed only where a line is named, with eight to
   eleven runs sharing the cores.
 
@@ -124,7 +124,9 @@ Whole-macro benches
   evaluates at the previous Newton iterate, not at the accepted solution, so after a NaN iterate
   each retry starts from NaN whatever its step, and by ``niconv.c`` a NaN leaves the node named
   from the last check that was not NaN. Which device first returned NaN, and why at that iterate,
-  we could not see, and the sf stop was not rerun this way. Smaller steps (trtol=2) have so far
+  we could not see. The sf deck, run the same way from a ``.nodeset`` of its own operating point,
+  took another path and stopped at 685.917 ns instead of 1345.92 ns, again just after ten
+  warnings that vdd was NaN. Smaller steps (trtol=2) have so far
   kept the iterates from it. The bit-counting benches keep trtol=2, which took all ten points
   through in the whole runs on commits edb8e0a and e713215, and the stop stays open as
   ``checkerboard_stop`` in ``signoff/pending``.
