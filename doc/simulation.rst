@@ -137,8 +137,9 @@ Cost
 
 Whole checkerboard points at tt, 1.08 V, each run alone on the machine by ``signoff sim`` from a
 scratch configuration on a copy of the deck with ``rusage all`` added. The committed deck is that
-of commit 81b172e with its own setting (trtol=2); the deck of commit 9d86ae7 has the same macro
-and harness at the default trtol; the first column is the profile of the first cut, whose bench
+of commit 81b172e with its own setting (trtol=2); the deck of commit 9d86ae7, at the default
+trtol, is an earlier one with the same transistor count (the decoder and the bench generator
+have changed since, so the two are not the same circuit); the first column is the profile of the first cut, whose bench
 flops and input buffers hung on the macro's supply.
 
 .. list-table::
@@ -173,8 +174,9 @@ The last two decks have 2,048 transistors in the cells, 570 in the own periphery
 control's kit cells and 16 in the bench's load inverters. Each Newton iteration costs 17 to
 19 ms, 5.3 to 5.8 us a transistor; in the committed run device evaluation took 1,295.7 of the
 1,467.9 s of the transient, factoring 97.8 s, solving 22.6 s and the truncation check 24.1 s.
-trtol=2 takes 1.53 times the timepoints and 1.43 times the iterations of the default, and costs
-1.56 times the CPU: 25.1 CPU minutes a point alone, against the budget of 15. The default
+Against that earlier deck at the default trtol, the committed deck at trtol=2 takes 1.53 times
+the timepoints and 1.43 times the iterations and costs 1.56 times the CPU (the default was not
+run alone on the committed deck): 25.1 CPU minutes a point alone, against the budget of 15. The default
 setting, at 16.1 minutes, is also over and stops at two of the ten points (``doc/failures.rst``).
 We tried three ways down, each on the first 170 ns of the deck of commit 9d86ae7 at tt, 1.08 V:
 
