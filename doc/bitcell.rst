@@ -390,10 +390,10 @@ cells/.
      - 2.547
      - 3.009 (reference 3.015)
 
-The reference runs copy the deck to work/ with
-``.option klu trtol=1 reltol=1e-4 method=gear`` and a 50 ps maximum step, the
-converged setting. They took 433 to 487 CPU seconds each and agree with
-that deck within 6 ps, so it was used for the other points. The landed thin-oxide cell read in 2.012 and 1.952 ns.
+The reference runs copy the deck to work/ with ``.option klu trtol=1 reltol=1e-4 method=gear`` and
+a 50 ps maximum step, the converged setting. They took 433 to 487 CPU seconds each and agree with
+that deck within 6 ps, so it was used for the other points. The landed thin-oxide cell read in
+2.012 and 1.952 ns.
 
 On the macro as it stands (floorplan wire loads, the read access bench of ``doc/simulation.rst``
 at trtol=0.5 with every unselected cell storing 1), the whole ``.ci/run`` on a clean clone of

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below came with a failing case. The table keeps the case, its severity, the fix and the
-test or run that covers it. Findings DR1 to DR10 come from the first review, R2.1 and R2.2 from a
-second reading of the plan, R3.1 to R3.8 from the review of the first cut and R4.1 to R4.4 from
-the review of the thick-oxide storage core. A finding whose part is not built yet has a row in ``signoff/pending``.
+Each finding below came with a failing case. The table keeps the case, its severity, the fix and
+the test or run that covers it. Findings DR1 to DR10 come from the first review, R2.1 and R2.2 from
+a second reading of the plan, R3.1 to R3.8 from the review of the first cut and R4.1 to R4.4 from
+the review of the thick-oxide storage core. A finding whose part is not built yet has a row in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +173,10 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - Serious for the schedule
      - Bit-counting benches drive through source resistances, load Q with a gate input on a bench
        supply and start every cell in a defined state. They still need trtol=2 at ss and sf,
-       1.08 V, where at the default a Newton iterate turns NaN and ngspice carries it into every
-       retry (``doc/failures.rst``, ``checkerboard_stop`` in ``signoff/pending``). The timing
+       1.08 V, where at the default the Newton iteration over a long step across the eight
+       outputs' switching diverges (the kit's PSP model has no voltage limiting), the model returns
+       NaN at megavolt iterates and ngspice carries it into every retry (``doc/failures.rst``,
+       ``checkerboard_stop`` in ``signoff/pending``). The timing
        bench keeps its kit cells on the bench supply and runs at trtol=0.5, within 5 ps of a
        converged reference at tt and ss on the thin-oxide and the thick-oxide cell's netlists.
      - ``doc/simulation.rst`` (accuracy runs and cost). A checkerboard point is still over its CPU

@@ -45,41 +45,41 @@ Whole-macro benches
 - **With the decoupling in place, the checkerboard at 1.08 V still stopped with "Timestep too
   small" on node vdd.** In the whole run of ``signoff run signoff/cambra.toml`` it stopped at tt,
   ss and sf, at 501.8, 542.4 and 502.0 ns, on the reads just after retention, each time while the
-  eight outputs switched. Runs of the tt deck cut at 510 ns stopped at the same 501.79 ns with
-  TMAX at 0.5 ns, gmin at 1e-10, rshunt at 1e10 or device bypass off, so the step size limit was
-  not the cause. In decks cut at 620 ns, gear integration got through at tt, ss, ff and fs but
-  stopped at sf at 591.3 ns, and xmu=0.4 got through at tt but stopped at ss at 502.2 ns. A tighter truncation-error control, trtol=2
-  instead of 7, passed the tt point to 510 ns in 803.7 CPU seconds, against 648.1 for the default
-  to 501.8 ns (eight runs sharing the cores), about 22% more per simulated nanosecond. It is now
-  in every whole-macro bench, and the whole run of ``make test`` on commit edb8e0a took all ten
-  checkerboard points to their end. Why Newton fails there is not known: the stop came at the
-  same time whatever the step limit, while the eight outputs switched, so trtol=2 may only step
-  round it.
-- **The bench's own load flops were one trigger of the stop that trtol=2 stepped round.** The eight load flops
-  of the bench and its fifteen input buffers hung on the 2-ohm supply that fed the macro, and the
-  flops all switched inside one oversized step on the first read where every output rose. The
-  bit-counting benches (readwrite, checkerboard, supply_current) now drive each input from a PWL
-  source behind 1 kohm (CLK) or 2 kohm, the output resistance of the kit buffers they replace, and
-  load each Q with a kit inverter input and 10 fF on a bench supply of its own. The read access
-  bench keeps its kit buffers and flops, on that separate bench supply. With the default trtol the
-  checkerboard deck, run by ``signoff sim`` at tt and 1.08 V from a scratch configuration, ran to
-  its end with 512 bits and no error, in 935.7 CPU seconds with other runs sharing the cores.
-  Other points still stopped, as the next entry tells.
+  eight outputs switched. Runs of the tt deck cut at 510 ns stopped at the same 501.79 ns with TMAX
+  at 0.5 ns, gmin at 1e-10, rshunt at 1e10 or device bypass off, so the step size limit was not the
+  cause. In decks cut at 620 ns, gear integration got through at tt, ss, ff and fs but stopped at
+  sf at 591.3 ns, and xmu=0.4 got through at tt but stopped at ss at 502.2 ns. A tighter
+  truncation-error control, trtol=2 instead of 7, passed the tt point to 510 ns in 803.7 CPU
+  seconds, against 648.1 for the default to 501.8 ns (eight runs sharing the cores), about 22% more
+  per simulated nanosecond. It is now in every whole-macro bench, and the whole run of
+  ``make test`` on commit edb8e0a took all ten checkerboard points to their end. Why Newton fails
+  there is not known: the stop came at the same time whatever the step limit, while the eight
+  outputs switched, so trtol=2 may only step round it.
+- **The bench's own load flops were one trigger of the stop that trtol=2 stepped round.** The eight
+  load flops of the bench and its fifteen input buffers hung on the 2-ohm supply that fed the
+  macro, and the flops all switched inside one oversized step on the first read where every output
+  rose. The bit-counting benches (readwrite, checkerboard, supply_current) now drive each input
+  from a PWL source behind 1 kohm (CLK) or 2 kohm, the output resistance of the kit buffers they
+  replace, and load each Q with a kit inverter input and 10 fF on a bench supply of its own. The
+  read access bench keeps its kit buffers and flops, on that separate bench supply. With the
+  default trtol the checkerboard deck, run by ``signoff sim`` at tt and 1.08 V from a scratch
+  configuration, ran to its end with 512 bits and no error, in 935.7 CPU seconds with other runs
+  sharing the cores. Other points still stopped, as the next entry tells.
 - **With the thick-oxide cell, three of the ten checkerboard points stopped with "Timestep too
   small" on node vdd at the default settings.** In the whole run of ``.ci/run`` on commit 2e9d605
   they were fs at 1.32 V (12.2 ns), ss at 1.08 V (741.9 ns) and sf at 1.08 V (1345.9 ns). The fs
-  deck, rerun by hand with every node saved, showed the cells of column 15 still at 0.44 to
-  0.55 V two nanoseconds into the first cycle: the operating point had put the unwritten cells at
-  their metastable point, and the identical cells then resolved together. A real cell powers up
-  in one state or the other. The whole-macro benches now start every cell in a defined state
-  with ``.ic``, opposite to the first data written to it, and a cell never written stores 1.
+  deck, rerun by hand with every node saved, showed the cells of column 15 still at 0.44 to 0.55 V
+  two nanoseconds into the first cycle: the operating point had put the unwritten cells at their
+  metastable point, and the identical cells then resolved together. A real cell powers up in one
+  state or the other. The whole-macro benches now start every cell in a defined state with ``.ic``,
+  opposite to the first data written to it, and a cell never written stores 1.
 
   The defined start took the fs point past its stop, but the ss point at 1.08 V still stopped, at
   752.4 ns, in a read after retention. Copies of the ss deck of that CI run with trtol=2 and with
-  gear integration both ran past 741.9 ns (to 760 ns, where the copies were cut). We could not find why Newton
-  fails there in the time we had, so the bit-counting benches keep trtol=2, which took all ten
-  points of the landed design through, and the cause stays open. The read access bench, which
-  prints timing, runs at trtol=0.5 and never stopped.
+  gear integration both ran past 741.9 ns (to 760 ns, where the copies were cut). We could not find
+  why Newton fails there in the time we had, so the bit-counting benches keep trtol=2, which took
+  all ten points of the landed design through, and the cause stays open. The read access bench,
+  which prints timing, runs at trtol=0.5 and never stopped.
 - **The stops at ss and sf, 1.08 V are a NaN in a Newton iterate that ngspice carries into every
   retry.** All runs below were made with ``signoff sim`` from a scratch configuration, on copies of
   ``benches/checkerboard.sp`` of commit 81b172e changed only where a line is named, with eight to
@@ -102,7 +102,7 @@ Whole-macro benches
   None of these single changes removed the stop: the Sparse solver instead of KLU (stopped at
   741.938 ns); gear integration (ran nine points to the end at 1,403 to 1,559 CPU s, about 40%
   more than the trapezoidal rule, and stopped at ss, 1.08 V at 1442.29 ns); itl4=100 and
-  gmin=1e-15 (both stopped at 752.392 ns, so Newton did not converge slowly but failed); a 0.2 ns
+  gmin=1e-15 (both stopped at 752.392 ns; itl4=100 changes nothing, as shown below); a 0.2 ns
   maximum step (ss and tt ran to the end at 1,284 and 1,211 CPU s, sf stopped at 1296.4 ns); the
   bench's load inverters removed (stopped at 712.36 ns); the bench supply at 1 mohm (stopped at
   672.39 ns). Copies cut at 760 ns got past 752.4 ns with reltol=1e-4, with the VDD or the VDDA
@@ -123,10 +123,35 @@ Whole-macro benches
   (``src/osdi/osdiload.c`` in the copy of the ngspice repository that we read), a PSP device
   evaluates at the previous Newton iterate, not at the accepted solution, so after a NaN iterate
   each retry starts from NaN whatever its step, and by ``niconv.c`` a NaN leaves the node named
-  from the last check that was not NaN. Which device first returned NaN, and why at that iterate,
-  we could not see. The sf deck, run the same way from a ``.nodeset`` of its own operating point,
+  from the last check that was not NaN. The sf deck, run the same way from a ``.nodeset`` of its own operating point,
   took another path and stopped at 685.917 ns instead of 1345.92 ns, again just after ten
-  warnings that vdd was NaN. Smaller steps (trtol=2) have so far
-  kept the iterates from it. The bit-counting benches keep trtol=2, which took all ten points
-  through in the whole runs on commits edb8e0a and e713215, and the stop stays open as
-  ``checkerboard_stop`` in ``signoff/pending``.
+  warnings that vdd was NaN.
+
+  To see which device turned NaN we loaded, in place of the kit's compiled PSP model, a scratch
+  wrapper library (not part of the project) that calls the kit's model unchanged and reports every
+  evaluation whose currents, charges or derivatives are not finite, with the device and its
+  terminal voltages, and for each Newton iteration the largest terminal voltage of any PSP device.
+  The ss deck at the default setting, commit 2764a19, run by hand from the deck and ``.spiceinit``
+  that ``signoff sim`` wrote, stopped at the same 752.392 ns (542.7 CPU s, two runs sharing the
+  cores). The step after it was 0.68 ns long (to 753.072 ns) and spanned the rise of DO0 to DO7 at
+  752.17 to 752.21 ns and of Q0 to Q7 at 752.70 to 752.72 ns (times from a trtol=2 copy of the same
+  deck). Its second Newton iterate already put 52.9 V on a node of output latch X19 (kit cell
+  ``sg13g2_dlhq_1`` in the control); for the next 24 iterations the largest terminal voltage swung
+  between 1.35 and 24 V, in the latches X19, X20 and X25 and the bench's load inverters, then grew
+  to 276 V, 658 V, 5.4e5 V and 5.2e9 V in iterations 27 to 30. At those voltages (drains near
+  -1.2e6 V, sources at 4.6e4 V) the PSP model returned NaN, first for the pull-ups of row 15, and
+  from then on every evaluation read NaN terminal voltages. No device returned NaN earlier in the
+  transient, and every device that returned NaN from finite inputs had a terminal voltage of at
+  least 3.7e6 V. Every failed attempt took 101 loads: ngspice 45 runs at least 100 Newton
+  iterations a timepoint whatever itl4 says, and copies with itl4=10 and itl4=5 stopped at the same
+  752.392 ns with 101 loads an attempt. The sf deck, probed the same way, stopped at 1345.92 ns,
+  and there every device that returned NaN from finite inputs, first in the cells of column 15, had
+  a terminal voltage of at least 7.1e6 V.
+
+  So the stop is a Newton iteration that diverges over a long step across the simultaneous
+  switching of the eight outputs. The kit's PSP model has no voltage limiting, ngspice does not
+  stop the iteration before 100 iterations, and the NaN then sticks through every retry. Each of
+  the three is in the simulator or the kit's model, which we do not change. Smaller steps (trtol=2)
+  keep the iteration from diverging. The bit-counting benches keep trtol=2, which took all ten
+  points through in the whole runs on commits edb8e0a, e713215 and f0f6f85, and the stop stays open
+  as ``checkerboard_stop`` in ``signoff/pending``.

@@ -126,21 +126,21 @@ Here trtol=0.5 reads the access 5.0 ps late at tt (4.97 ps, just inside the 5 ps
 3.8 ps late at ss, and the latch-enable figures within 3.2 ps. Both settings read 40 bits without
 error. The reference runs cost 449.1 and 461.2 CPU s with up to eleven runs sharing the cores.
 
-For the bit-counting benches we compared the first 170 ns of the checkerboard at tt, 1.08 V
-(16 writes) at the default setting against trtol=1 and reltol=1e-4 with the same 2 ns maximum step. Over Q0, Q1, the stored nodes
-of the two cells written first and WWL0, no 50% crossing moved by more than 5.7 ps. A looser
-charge tolerance (chgtol=1e-13) cut the CPU time of that window by a fifth but moved crossings
-by up to 68 ps, so it is not used.
+For the bit-counting benches we compared the first 170 ns of the checkerboard at tt, 1.08 V (16
+writes) at the default setting against trtol=1 and reltol=1e-4 with the same 2 ns maximum step.
+Over Q0, Q1, the stored nodes of the two cells written first and WWL0, no 50% crossing moved by
+more than 5.7 ps. A looser charge tolerance (chgtol=1e-13) cut the CPU time of that window by a
+fifth but moved crossings by up to 68 ps, so it is not used.
 
 Cost
 ----
 
 Whole checkerboard points at tt, 1.08 V, each run alone on the machine by ``signoff sim`` from a
 scratch configuration on a copy of the deck with ``rusage all`` added. The committed deck is that
-of commit 81b172e with its own setting (trtol=2); the deck of commit 9d86ae7, at the default
-trtol, is an earlier one with the same transistor count (the decoder and the bench generator
-have changed since, so the two are not the same circuit); the first column is the profile of the first cut, whose bench
-flops and input buffers hung on the macro's supply.
+of commit 81b172e with its own setting (trtol=2); the deck of commit 9d86ae7, at the default trtol,
+is an earlier one with the same transistor count (the decoder and the bench generator have changed
+since, so the two are not the same circuit); the first column is the profile of the first cut,
+whose bench flops and input buffers hung on the macro's supply.
 
 .. list-table::
    :header-rows: 1
@@ -171,14 +171,14 @@ flops and input buffers hung on the macro's supply.
      - 1,508.8
 
 The last two decks have 2,048 transistors in the cells, 570 in the own periphery, 640 in the
-control's kit cells and 16 in the bench's load inverters. Each Newton iteration costs 17 to
-19 ms, 5.3 to 5.8 us a transistor; in the committed run device evaluation took 1,295.7 of the
-1,467.9 s of the transient, factoring 97.8 s, solving 22.6 s and the truncation check 24.1 s.
-Against that earlier deck at the default trtol, the committed deck at trtol=2 takes 1.53 times
-the timepoints and 1.43 times the iterations and costs 1.56 times the CPU (the default was not
-run alone on the committed deck): 25.1 CPU minutes a point alone, against the budget of 15. The default
-setting, at 16.1 minutes, is also over and stops at two of the ten points (``doc/failures.rst``).
-We tried three ways down, each on the first 170 ns of the deck of commit 9d86ae7 at tt, 1.08 V:
+control's kit cells and 16 in the bench's load inverters. Each Newton iteration costs 17 to 19 ms,
+5.3 to 5.8 us a transistor; in the committed run device evaluation took 1,295.7 of the 1,467.9 s of
+the transient, factoring 97.8 s, solving 22.6 s and the truncation check 24.1 s. Against that
+earlier deck at the default trtol, the committed deck at trtol=2 takes 1.53 times the timepoints
+and 1.43 times the iterations and costs 1.56 times the CPU (the default was not run alone on the
+committed deck): 25.1 CPU minutes a point alone, against the budget of 15. The default setting, at
+16.1 minutes, is also over and stops at two of the ten points (``doc/failures.rst``). We tried
+three ways down, each on the first 170 ns of the deck of commit 9d86ae7 at tt, 1.08 V:
 
 - the bench supply and source resistances above, which gave the figures in the table;
 - a charge tolerance of 1e-13 instead of 1e-14, which saved a fifth of the CPU time of the window
