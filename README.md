@@ -52,12 +52,13 @@ the rising edge and may change 0.1 ns after it. The SPICE subcircuit is `cambra`
 Every figure below comes from one run of `.ci/run` (the build, the tool tests, then
 `signoff run signoff/cambra.toml`) on a clean clone of commit e713215 with an empty HOME, on
 2026-12-26, which ended SIGNOFF OPEN. A second whole run, on a clean clone of commit f0f6f85 (docs
-and pending changes only), gave the same figures (identical values file). All are simulated on the
-schematic with the thick-oxide storage core: the column is not drawn yet, so no figure comes from
-an extracted layout, and the real-number model is not built, so none comes from the model. The SNM
-rows give mean minus 3 sigma of 30 mismatch samples at each of the five corners. The table gives
-the worst corner, as signoff judged it, and in brackets the tt value, worked out with the same
-statistic from that run's 30 sample logs at tt.
+and pending changes only), gave the same figures (identical values file), and so did a third, on
+commit 5b0ce85 (docs and pending changes only; the same worst-corner figure for every row). All are
+simulated on the schematic with the thick-oxide storage core: the column is not drawn yet, so no
+figure comes from an extracted layout, and the real-number model is not built, so none comes from
+the model. The SNM rows give mean minus 3 sigma of 30 mismatch samples at each of the five corners.
+The table gives the worst corner, as signoff judged it, and in brackets the tt value, worked out
+with the same statistic from that run's 30 sample logs at tt.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
@@ -90,8 +91,9 @@ the committed trtol=2 (commit 81b172e) and 965.2 s at the default trtol on an ea
 9d86ae7), both over the budget of 15 CPU minutes, which stands as `checkerboard_cpu` in
 `signoff/pending` (`doc/simulation.rst`). The whole `.ci/run` took 3507 s of wall time on the
 8-core machine (3386 s on commit f0f6f85, where a checkerboard point took 1495.9 to 1683.1 CPU s,
-readwrite 1702.0, read_access 260.8 to 292.9 and supply_current 208.4); the ten checkerboard points
-alone need about 250 CPU minutes, more than a 2-core machine gives in the 120 minutes of CI.
+readwrite 1702.0, read_access 260.8 to 292.9 and supply_current 208.4, and 3301 s on commit
+5b0ce85, which used 329.5 CPU minutes in all); the ten checkerboard points alone need about 250 CPU
+minutes, more than a 2-core machine gives in the 120 minutes of CI.
 
 ## Commands
 
