@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 TCLSH ?= tclsh
 YOSYS ?= yosys
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,9 +13,9 @@ GENERATED := cells/cambra_column.sp cells/cambra_decoder.sp cells/cambra_array.s
 	benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
 	benches/supply_current.sp benches/leakage.sp
 
-.PHONY: all ctrl generated check-generated test tool-tests signoff typical crossings clean
+.PHONY: all ctrl layout plots generated check-generated test tool-tests kit-rules signoff typical crossings clean
 
-all: ctrl check-generated
+all: ctrl layout check-generated
 
 # CONTROL LOGIC
 ctrl: build/ctrl/cambra_ctrl.sp
@@ -22,6 +24,19 @@ build/ctrl/cambra_ctrl.sp: rtl/cambra_ctrl.sv scripts/synth_ctrl.tcl scripts/spi
 	mkdir -p build/ctrl
 	$(YOSYS) -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(TCLSH) scripts/spice_supplies.tcl build/ctrl
+
+# LAYOUT
+layout: build/layout/cambra_column.gds
+
+build/layout/cambra_column.gds: layout/cambra_column.tcl
+	mkdir -p build/layout
+	CAMBRA_LAYOUT_DIR=build/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cambra_column.tcl \
+	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+# Layout plots for the documents, committed with their generator
+plots: layout
+	$(TCLSH) scripts/plot_layout.tcl
 
 # GENERATED NETLISTS AND BENCHES
 generated:
@@ -38,14 +53,18 @@ check-generated: generated
 tool-tests:
 	$(TCLSH) tests/all.tcl
 
-signoff: ctrl
+# LU.b and the wide-metal spacing rules, which the kit's deck leaves out, on the drawn column
+kit-rules: layout
+	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_column.gds
+
+signoff: ctrl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: tool-tests signoff
+test: tool-tests kit-rules signoff
 
 # Main job: the typical write and read of all 32 words.
 typical: ctrl

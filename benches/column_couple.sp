@@ -22,19 +22,11 @@ XCOLB wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + rbl_b wbl_b wblb_b pch_b wen d db so_b vdd vdda vss cambra_column
 
 * ARRAY LOADS
-* The bitline wires and the RBL coupling are the array's own subcircuits, and RWL0 carries a
-* whole row of feet and its wire.
-XRBLA rbl_a vss cambra_rbl_wire
-XRBLV rbl_v vss cambra_rbl_wire
-XRBLB rbl_b vss cambra_rbl_wire
+* The columns carry their extracted bitlines. The coupling between neighbouring RBLs is the
+* array's bound, which leaves out the VSS line drawn between them, and RWL0 carries a whole
+* row of feet and its wire.
 XCOUPLEA rbl_a rbl_v cambra_rbl_couple
 XCOUPLEB rbl_v rbl_b cambra_rbl_couple
-XWBLWBLA wbl_a vss cambra_wbl_wire
-XWBLWBLBA wblb_a vss cambra_wbl_wire
-XWBLWBLV wbl_v vss cambra_wbl_wire
-XWBLWBLBV wblb_v vss cambra_wbl_wire
-XWBLWBLB wbl_b vss cambra_wbl_wire
-XWBLWBLBB wblb_b vss cambra_wbl_wire
 XRWL0 rwl0 vss cambra_rwl_load
 XLATCHA qa so_a vss vdd vss sg13g2_dlhq_1
 XLATCHV qv so_v vss vdd vss sg13g2_dlhq_1

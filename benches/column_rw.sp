@@ -13,10 +13,9 @@ XCOL wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rbl wbl wblb pch_b wen d db so vdd vdda vss cambra_column
 
-* WIRE LOADS
-CRBL rbl vss 10f
-CWBL wbl vss 10f
-CWBLB wblb vss 10f
+* WORDLINE LOADS
+* The rest of the row beyond this column. The bitlines carry no wire load
+* here, since the column is simulated from its extracted layout.
 CWWL0 wwl0 vss 20f
 CWWL1 wwl1 vss 20f
 CWWL2 wwl2 vss 20f
@@ -142,10 +141,13 @@ XBRWL14 rwl14 rwl14_src vdd vss sg13g2_buf_2
 XBRWL15 rwl15 rwl15_src vdd vss sg13g2_buf_2
 
 * SENSE TRIP REPLICA
-* A second read port with its precharge off sees a slow ramp on its RBL.
-* The ramp takes the whole run, so SO crosses RBL at the static trip.
+* A second column with every wordline low and its precharge off sees a slow
+* ramp on its RBL. The ramp takes the whole run, so SO crosses RBL at the
+* static trip of the same read port.
 VTRIP rbl_trip vss PWL(0 {vdd} 2n {vdd} 652n 0)
-XTRIP rbl_trip vdd so_trip vdd vss cambra_rdport
+XTRIP vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ rbl_trip wbl_trip wblb_trip vdd vss vss vss so_trip vdd vdda vss cambra_column
 
 .control
 set num_threads=1

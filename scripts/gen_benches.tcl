@@ -446,10 +446,15 @@ set order_nodes {}
 foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
 for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
 lappend order_nodes v(xdut.wwl15) v(xdut.rwl15) v(ref1) v(ref3)
+lappend order_nodes v(xdut.xarr.xcol0.xcell15_mid)
 append text "\n[tran_line $plan]\n\n.control\n[saves $order_nodes]\nrun\n"
 append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
 append text "[finished_check [dict get $plan stop]]\n"
 append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
+
+# The read-stack mid node of a cell is a net of the column (xcell15_mid) only in the extracted
+# column, so this measure fails the run when the schematic column is simulated by mistake.
+append text "meas tran stack_mid_min_v min v(xdut.xarr.xcol0.xcell15_mid)\n"
 append text "[order_check $plan $period]\n"
 append text "meas tran reference_1 when v(ref1)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
 append text "meas tran reference_3 when v(ref3)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"

@@ -7,27 +7,21 @@ set bits 8
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # FLOORPLAN (um)
-# Pitch of the thick-oxide cell, estimated from the kit's layout rules until the cell is drawn
-# (doc/bitcell.rst, Estimated area). The thick-oxide n-well rules (NW.c1, NW.d1, 0.62 each) double
-# the NMOS to PMOS gap of a thin cell, and the ThickGateOx rules of the SG13G2 Layout Rules,
-# section 5.7, keep the thin read transistor in a strip of its own. Along the bitline the cell is
-# the pass gate and pull-down in series on one strip, two 0.45 um gates and three contacts.
-set cell_width 6.6
-set cell_height 2.0
+# Pitch of the drawn cell (layout/cambra_column.tcl). A column is 16 cells and its foot, which holds
+# the write port and the read port.
+set cell_width 4.90
+set cell_height 5.10
 set array_width [expr {$columns * $cell_width}]
 set array_height [expr {$rows * $cell_height}]
 set decoder_height [expr {($rows + 1) * $cell_height}]   ;# 16 rows and the replica row
 set control_lead 16.5   ;# half the side of the control block, 66 kit cells in about 33 x 33 um
-set bitline_lead 2.0    ;# from the last cell into the read and write ports
-set poly_per_gate 0.66  ;# field poly beside each gate on a wordline, two endcaps and a contact pad
+set bitline_lead 9.0     ;# from the last cell through the foot to the read port
 
-# Full-length lines in the array: WWL and RWL on Metal1 across a row, and WBL, WBLB, RBL, VDDA and
-# VSS on Metal2 down a column, evenly spread over the pitch.
+# Periphery lines are 0.16 um on Metal1 and 0.20 um on Metal2. Neighbouring RBLs are one pitch
+# apart on Metal2, with a VSS line between them.
 set metal1_width 0.16
 set metal2_width 0.20
-set poly_width 0.13
-set array_metal1_space [expr {$cell_height / 2 - $metal1_width}]
-set array_metal2_space [expr {$cell_width / 5 - $metal2_width}]
+set rbl_space [expr {$cell_width - $metal2_width}]
 # Periphery lines run in buses, each with a quiet neighbour on one side at twice the minimum space.
 set bus_metal1_space 0.36
 set bus_metal2_space 0.42
@@ -37,8 +31,8 @@ set bus_metal2_space 0.42
 # substrate, and same-layer sidewall coupling as value / (space + offset), the form that Magic
 # extracts. A 10 um test in Magic with this file gave 61 aF/um for a lone 0.20 um Metal2 line,
 # 76 aF/um for a 0.16 um Metal1 line and 228 aF/um between Metal2 lines at 0.21 um.
-array set area_cap {metal1 35.015 metal2 18.180 poly 87.433}
-array set fringe_cap {metal1 39.585 metal2 34.798 poly 44.537}
+array set area_cap {metal1 35.015 metal2 18.180}
+array set fringe_cap {metal1 39.585 metal2 34.798}
 array set side_cap {metal1 28.735 metal2 40.981}
 array set side_offset {metal1 -0.057 metal2 -0.033}
 
@@ -141,21 +135,31 @@ proc row_gate_lines {port node prefix {path ""}} {
 }
 
 # WIRE LOADS (fF)
+# Wire of one drawn column, every capacitor on the net in its capacitance-only extraction (signoff
+# extract signoff/column.toml cambra_column; doc/column.rst, Extracted column). The array takes its
+# own wires from the extracted columns, so these only load benches that leave the array out. Metal1
+# and the poly to the gates are both in a wordline, and an RWL also carries the RWL of the mirrored
+# row 0.22 um away. A row of the array is 16 such segments. WBLB, the heavier of the pair, stands
+# for both write bitlines.
+array set column_wordline_cap {WWL 1.32 RWL 1.61}
+array set column_bitline_cap {RBL 16.79 WBL 28.19}
+
 proc wordline_cap {port} {
-    global array_width array_metal1_space poly_width columns poly_per_gate
-    set gates [expr {$columns * [llength [cell_gates $port]]}]
-    return [expr {[line_cap metal1 $array_width $array_metal1_space 2] \
-        + [ground_cap poly $poly_width [expr {$gates * $poly_per_gate}]]}]
+    global columns column_wordline_cap
+    return [expr {$columns * $column_wordline_cap($port)}]
 }
 
 set bitline_length [expr {$array_height + $bitline_lead}]
 set periphery_length [expr {$control_lead + $array_width}]
 set load(wwl) [wordline_cap WWL]
 set load(rwl) [wordline_cap RWL]
-set load(rbl) [ground_cap metal2 $metal2_width $bitline_length]
-set load(rbl_couple) [couple_cap metal2 $array_metal2_space $bitline_length]
-set load(wbl) [line_cap metal2 $bitline_length $array_metal2_space 2]
-set load(pch_b) [bus_cap metal1 $periphery_length]
+set load(rbl) $column_bitline_cap(RBL)
+set load(wbl) $column_bitline_cap(WBL)
+
+# Neighbouring RBLs as two bare lines one pitch apart, a bound that leaves out the VSS line between them
+set load(rbl_couple) [couple_cap metal2 $rbl_space $bitline_length]
+# PCH_B crosses every column on a Metal1 line of the column foot, which the extraction holds
+set load(pch_b) [bus_cap metal1 $control_lead]
 set load(wen) [bus_cap metal1 $periphery_length]
 set load(sel) [bus_cap metal1 $periphery_length]
 set load(phase) [bus_cap metal2 [expr {$control_lead + $decoder_height}]]
@@ -213,27 +217,10 @@ for {set c 0} {$c < $columns} {incr c} {
         WEN$parity D$bit DB$bit SO$c VDD VDDA VSS cambra_column]]
 }
 lappend out ""
-lappend out "* BITLINE WIRE LOADS"
-for {set c 0} {$c < $columns} {incr c} {
-    lappend out "XRBLW$c RBL$c VSS cambra_rbl_wire"
-    lappend out "XWBLW$c WBL$c VSS cambra_wbl_wire"
-    lappend out "XWBLBW$c WBLB$c VSS cambra_wbl_wire"
-}
-lappend out ""
-lappend out "* RBL COUPLING"
-for {set c 0} {$c < $columns - 1} {incr c} {
-    lappend out "XRBLX$c RBL$c RBL[expr {$c + 1}] cambra_rbl_couple"
-}
-lappend out ""
-lappend out "* WORDLINE WIRE LOADS"
-for {set r 0} {$r < $rows} {incr r} {
-    lappend out "XWWLW$r WWL$r VSS cambra_wwl_wire"
-    lappend out "XRWLW$r RWL$r VSS cambra_rwl_wire"
-}
 lappend out ".ends"
 
-# Loads of the array as seen from outside, for benches that leave the array out. The array
-# uses the same subcircuits for its own wires.
+# Loads of the array as seen from outside, for benches that leave the array out. The array itself
+# carries no estimated wire, since every bitline and wordline in it is in the extracted columns.
 lappend out ""
 lappend out "* WIRES"
 lappend out ".subckt cambra_rbl_wire RBL VSS"
