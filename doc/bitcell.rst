@@ -410,10 +410,20 @@ drivers as it passes that level, the case of design review R3.5. A wider
 foot gains more in drive than it adds in mid-node capacitance. The read
 access bench now starts with every unselected cell storing 1, the slow case.
 
-Estimated area
---------------
+Area
+----
 
-The cell is not drawn yet. We estimate it from the SG13G2 Layout Rules
+The drawn cell is 4.90 by 5.10 um, 24.99 um2, and 256 cells take about
+6,400 um2 (``doc/column.rst``, Layout). It is larger than the estimate
+below, which was made before the cell was drawn, for two reasons. The
+1.60 um foot is laid with its width along the bitline, so the read strip
+is 1.60 um tall instead of fitting beside the NMOS strip, and every row of
+the cell (read stack, write wordline, NMOS strip, the 1.24 um NWell gap and
+the PMOS strip) stacks along the bitline, with one substrate tie and one
+NWell tie in each cell. The thin driver shares the foot's strip
+(TGO.c and TGO.d), which is allowed and which the estimate had ruled out.
+
+The estimate was made from the SG13G2 Layout Rules
 (sections 5.1, NWell, and 5.7, ThickGateOx) with a conventional layout: the
 pull-downs and pass gates in two N+ strips either side of an NWell holding
 both pull-ups, the foot beside the right strip inside the same thick-oxide
@@ -463,7 +473,7 @@ about 3.9 by 1.3 um (5.1 um2), so the thick-oxide core costs about 2.5
 times the area. Most of the growth is the 0.62 um NWell rules for
 thick-oxide Activ (1.24 um on each side of the NWell against 0.62 um for
 thin oxide). The wire loads of the macro generator take this 6.6 by 2.0 um
-pitch (design review R4.4, ``doc/control.rst``).
+pitch until the column was drawn (design review R4.4, ``doc/control.rst``).
 
 Vector-field SNM
 ----------------

@@ -1,7 +1,8 @@
 Column periphery
 ================
 
-A column (``cells/cambra_column.sp``, typed out by ``scripts/gen_column.tcl``) holds 16 bit cells
+A column (``cells/cambra_column.sp``, typed out by ``scripts/gen_column.tcl``, and drawn as described
+under Layout) holds 16 bit cells
 on one write bitline pair and one read bitline, with a read port at the foot of the read bitline
 and a write port at the foot of the write pair. Sixteen columns make the array, and the 2:1 column
 mux picks one of the two columns of each bit.
@@ -37,12 +38,188 @@ Column mux
 
 A transmission gate per input passes SO1 when SEL is high and SO0 when SEL is low.
 
+Layout
+------
+
+The column is drawn by ``layout/cambra_column.tcl``, a Tcl script that Magic runs (``make layout``)
+to write ``build/layout/cambra_column.gds``. The bit cell is drawn once under the kit's ordinary
+logic rules, with no SRAM rule relief, and placed 16 times. Odd rows are mirrored, so each pair of
+rows shares its n-well, its VDDA rail and its thick-oxide region, and the read wordlines of two
+pairs run side by side 0.22 um apart.
+
+The cell is 4.90 by 5.10 um (24.99 um2). From the bottom up it holds:
+
+- RWL on Metal1, with a poly contact to the foot of the read stack, and a substrate tie.
+- The read stack on one strip. The thick-oxide foot and the thin-oxide driver sit 0.68 um gate to
+  gate with no contact between them (TGO.c and TGO.d). The thin side keeps the full 1.60 um at the
+  oxide edge and steps down to 0.20 um before the driver, so the thick-oxide marker stops at the
+  edge. The driver's gate is the Q poly of the right-hand inverter, run down past WWL.
+- WWL on Metal1, with a poly contact to each pass gate.
+- The NMOS strip: WBL contact, pass gate, Q, pull-down, VSS, pull-down, QB, pass gate, WBLB
+  contact.
+- The cross-coupling, in the 1.24 um that NW.c1 and NW.d1 set between thick-oxide NMOS and PMOS.
+- The PMOS strip with an n-well tie, under the VDDA rail.
+
+Every device is drawn as one finger at its schematic size, and LVS matches sizes within 1%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W/L (um)
+     - Drawn
+   * - XPU_L, XPU_R
+     - hv PMOS
+     - 0.30/0.60
+     - PMOS strip, gate shared with the pull-down below
+   * - XPD_L, XPD_R
+     - hv NMOS
+     - 0.60/0.45
+     - NMOS strip, sharing one VSS contact
+   * - XPG_L, XPG_R
+     - hv NMOS
+     - 0.40/0.45
+     - ends of the NMOS strip, gates on WWL
+   * - XRD
+     - lv NMOS
+     - 0.20/0.13
+     - read strip, drain on RBL through a dogbone contact
+   * - XRA
+     - hv NMOS
+     - 1.60/0.45
+     - read strip, source on a column of VSS contacts
+
+The bitlines and supplies run down the column on Metal2. RBL keeps at least 0.68 um to the lines
+beside it, and the VSS line at the right edge lies between this column's RBL and the next one's,
+so two RBLs are never neighbours (design review DR8, R3.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - x (um)
+   * - WBL
+     - 0.60
+   * - VSS
+     - 1.90
+   * - VDDA
+     - 2.41
+   * - RBL
+     - 3.45
+   * - WBLB
+     - 4.33
+   * - VSS, edge
+     - 4.75
+
+The foot holds the write stacks (thick-oxide enables and thin-oxide data devices on one strip,
+with a shared VSS contact), the write-bitline precharge in an n-well on VDDA, and the read port in
+an n-well on VDD. It is placed 0.60 um below row 0, which keeps the thick-oxide region of row 0
+apart from the write strip's own so that Magic does not bridge them over the thin data devices.
+
+The column is 4.90 by 90.29 um (442.42 um2, the area figure of ``signoff run
+signoff/column.toml``). Sixteen columns make an array of 78.4 by 90.3 um, about 7,080 um2 before
+the decoder, the column mux and the control are added.
+
+The layout plots (``make plots``, ``scripts/plot_layout.tcl``) show the cell
+(``doc/layout_cell.png``) and the column turned on its side with the foot at the left
+(``doc/layout_column.png``).
+
+Column sign-off
+---------------
+
+``signoff/column.toml`` (kind analog) holds the drawn column to DRC, LVS and the row
+``column_function`` on its capacitance-only extraction. The run of ``signoff run
+signoff/column.toml`` on the layout of commit 22064b2 passed: no DRC error, an LVS match, 32 bits
+read back with no error at every corner, and the planted layout fault (``rbl_contact_missing``)
+failed LVS. The bench's design figures from that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sense trip (V)
+     - RWL to sense trip (ns)
+     - Slowest write (ns)
+   * - tt, 1.20 V, 27 C
+     - 0.543
+     - 0.438
+     - 1.254
+   * - ss, 1.08 V, 0 C
+     - 0.500
+     - 0.712
+     - 2.352
+   * - ff, 1.32 V, 85 C
+     - 0.568
+     - 0.380
+     - 0.934
+   * - sf, 1.08 V, 0 C
+     - 0.534
+     - 0.554
+     - 1.993
+   * - fs, 1.08 V, 85 C
+     - 0.453
+     - 0.641
+     - 1.654
+
+The slowest write still leaves about half of the 4.5 ns write wordline at ss.
+
+``scripts/kit_rules.tcl`` measures the two kit rules that the kit's deck leaves out, on the same
+GDS (``make kit-rules``). The farthest point of an N+ area from a substrate tie is 4.41 um (LU.b,
+at most 20 um), since every cell has its own tie. The only wide metal is the 0.40 um VSS strap
+across each cell on Metal1, and its smallest space is 0.63 um (at least 0.22 um).
+
+Extracted column
+----------------
+
+Once the column is drawn, every bench that instantiates ``cambra_column`` simulates its
+extraction, and the array (``cells/cambra_array.sp``) no longer adds estimated wire to its
+bitlines and wordlines. The table compares the extracted wire of one column, summed over every
+capacitor on the net in ``signoff extract signoff/column.toml cambra_column`` on commit 22064b2,
+with the estimates that the schematic benches used before. Device capacitance is in neither.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Estimate before (fF)
+     - Largest part of the extracted figure
+   * - RBL
+     - 16.79
+     - 2.49 to ground, 1.28 to each neighbouring RBL
+     - 4.8 to VDDA and 5.3 to WBLB, the Metal2 lines beside it
+   * - WBL
+     - 10.60
+     - 5.05
+     - 7.3 to VSS
+   * - WBLB
+     - 28.19
+     - 5.05
+     - 17.3 to VSS, mostly the edge line 0.22 um away
+   * - WWL, one column
+     - 1.32 (21.1 for 16 columns)
+     - 18.82 for the row
+     - 0.6 to VSS
+   * - RWL, one column
+     - 1.61 (25.8 for 16 columns)
+     - 17.76 for the row
+     - 0.86 to the RWL of the mirrored row beside it
+
+The RBL carries about three times the estimate. An earlier track plan of the same script (not
+committed), with RBL 0.34 um from VDDA, gave 24.3 fF, and spreading the tracks brought it to
+16.8 fF (``doc/failures.rst``). The replica wordline in the decoder and the wordline loads of the
+control bench now take the extracted figure for 16 columns (``scripts/gen_macro.tcl``). PCH_B
+crosses every column on a Metal1 line of the foot (1.41 fF a column in the extraction), so its
+estimated wire is now only the lead from the control.
+
 Block figures
 -------------
 
 The figures below come from ``signoff sim signoff/cambra.toml BENCH --corner tt`` on the schematic
 (typical models, 1.2 V, 27 C), with the wire loads that each bench sets, on the thin-oxide cell
-before the storage core changed. They are design checks and are not rows of the specification.
+before the storage core changed. They were not rerun on the extracted column, whose own
+figures are in Column sign-off above. They are design checks and are not rows of the specification.
 The figures of the present cell at the corner crossings are in ``doc/crossings.rst``.
 
 .. list-table::
@@ -141,6 +318,11 @@ and 0.938 V at fs.
 The estimate puts neighbouring RBLs 0.96 um apart (doc/control.rst, Wire
 loads). At the minimum Metal2 space with no line between them the victim
 crosses the trip at sf and its sense output starts to rise (0.18 V). The
-drawn column must therefore keep neighbouring RBLs apart or put a supply
-line between them (DR8), and the extracted column must be rerun in this
-bench.
+drawn column therefore puts a VSS line between neighbouring RBLs (DR8).
+
+The same bench on three extracted columns, with the coupling between them
+kept at the bound of two bare lines one pitch apart (0.80 fF), was run on
+the layout of commit 22064b2 (``signoff sim signoff/cambra.toml
+column_couple --corner C``). The lowest victim RBL is 1.146 V at tt,
+1.036 V at sf and 1.031 V at fs, 0.601, 0.498 and 0.576 V above the sense
+trip, and no sense output moved by more than 0.1 mV.

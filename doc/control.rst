@@ -163,29 +163,23 @@ device is not an sg13_lv_nmos or sg13_hv_nmos, or when it carries m=. A
 change of the cell therefore moves the replica load, the array's row loads
 and the bench loads together.
 
-We take the pitch of the thick-oxide cell from the area estimate in
-``doc/bitcell.rst``, 6.6 by 2.0 um. The thick-oxide n-well rules NW.c1 and
-NW.d1 (0.62 um each) double the NMOS to PMOS gap of a thin cell, and the
-ThickGateOx rules (SG13G2 Layout Rules, section 5.7) keep the thin read
-transistor in a strip of its own.
+The array's own bitlines and wordlines are in the extracted columns, so
+``cells/cambra_array.sp`` adds no wire to them. The rest of the floorplan
+takes the pitch of the drawn cell, 4.90 by 5.10 um (``doc/column.rst``), and
+the wordline and bitline wire that a bench needs where it leaves the array out
+is that of the extracted column, typed into the generator with the
+extraction it comes from.
 
-The capacitance per um comes from the nominal coefficients in the
-extraction section of the kit's Magic technology file: area and fringe to
-substrate, and same-layer sidewall coupling as value / (space + offset). A
-10 um test extracted with Magic from that file gave 61 aF/um for a lone
-0.20 um Metal2 line, 76 aF/um for a 0.16 um Metal1 line and 228 aF/um
-between Metal2 lines at 0.21 um. The formulas give a little more than the
-extraction, which shields part of the fringe.
-
-- Wordlines run on Metal1 (0.16 um) across 16 cells, two full-length lines
-  per cell height, so each has a quiet neighbour 0.84 um away on both
-  sides, plus 0.66 um of field poly beside each gate.
-- Bitlines and the supplies run on Metal2 (0.20 um) down 16 cells and 2 um
-  into the ports, five lines per cell width, 1.12 um apart. Each RBL is
-  coupled to the RBLs on both sides (see doc/column.rst).
-- Periphery lines run in buses, with a quiet neighbour on one side at twice
-  the minimum space: 180 aF/um on Metal1 or Metal2. Every line starts with
-  16.5 um inside the control block, half the side of its 66 kit cells.
+The capacitance per um of the periphery lines comes from the nominal
+coefficients in the extraction section of the kit's Magic technology file:
+area and fringe to substrate, and same-layer sidewall coupling as value /
+(space + offset). A 10 um test extracted with Magic from that file gave
+61 aF/um for a lone 0.20 um Metal2 line, 76 aF/um for a 0.16 um Metal1 line
+and 228 aF/um between Metal2 lines at 0.21 um. The formulas give a little
+more than the extraction, which shields part of the fringe. Periphery lines
+run in buses, with a quiet neighbour on one side at twice the minimum space:
+180 aF/um on Metal1 or Metal2. Every line starts with 16.5 um inside the
+control block, half the side of its 66 kit cells.
 
 .. list-table::
    :header-rows: 1
@@ -194,84 +188,93 @@ extraction, which shields part of the fringe.
      - Route
      - Length (um)
      - Wire (fF)
-     - Earlier (fF)
+     - Before the column was drawn (fF)
    * - WWL
-     - Metal1 across the array, 32 poly stubs
-     - 105.6
+     - 16 extracted columns, 1.32 fF each
+     - 78.4
+     - 21.12
      - 18.82
-     - 20
    * - RWL
-     - Metal1 across the array, 16 poly stubs
-     - 105.6
+     - 16 extracted columns, 1.61 fF each
+     - 78.4
+     - 25.76
      - 17.76
-     - 15
    * - RWLR
      - the replica carries the RWL wire, then Metal2 to the control
-     - 105.6 + 16.5
+     - 78.4 + 16.5
+     - 25.76 + 2.96
      - 17.76 + 2.96
-     - 20
-   * - RBL to ground, RBL to each neighbour
-     - Metal2 down a column
-     - 34.0
-     - 2.49, 1.28
-     - 6.0, 3.5
-   * - WBL, WBLB
-     - Metal2 down a column
-     - 34.0
+   * - RBL, for benches without the array
+     - one extracted column
+     - 90.3
+     - 16.79
+     - 2.49
+   * - RBL to the next column's RBL
+     - two bare Metal2 lines one pitch apart, a bound (a VSS line runs between them)
+     - 90.6
+     - 0.80
+     - 1.28
+   * - WBL, WBLB, for benches without the array
+     - one extracted column, WBLB (the heavier)
+     - 90.3
+     - 28.19
      - 5.05
-     - 8.0
-   * - PCH_B, WEN0, WEN1
-     - Metal1 along the column ports
-     - 122.1
+   * - PCH_B
+     - Metal2 from the control, then the extracted columns (1.41 fF each)
+     - 16.5
+     - 2.96
      - 21.93
-     - 20, 10
+   * - WEN0, WEN1
+     - Metal1 along the column ports
+     - 94.9
+     - 17.04
+     - 21.93
    * - SEL, SELB
      - Metal1 along the column mux
-     - 122.1
+     - 94.9
+     - 17.04
      - 21.93
-     - none
    * - DLb, DLBb
      - Metal1 to columns 2b and 2b + 1
-     - 16.5 + 6.6 (2b + 1)
-     - 4.15 (bit 0) to 20.74 (bit 7)
-     - 4
+     - 16.5 + 4.9 (2b + 1)
+     - 3.84 (bit 0) to 16.16 (bit 7)
+     - 4.15 to 20.74
    * - DOb
      - Metal1 from the mux to its output latch, placed beside it
-     - 13.2
+     - 9.8
+     - 1.76
      - 2.37
-     - none
    * - WPH
      - Metal2 up the decoder, 17 rows
-     - 16.5 + 34.0
+     - 16.5 + 86.7
+     - 18.49
      - 9.05
-     - none
    * - RPH
      - as WPH, and Metal1 along the foot of the array to the output latches
-     - 16.5 + 34.0 + 105.6
+     - 16.5 + 86.7 + 78.4
+     - 32.57
      - 28.01
-     - none
    * - AL1 to AL4
      - Metal2 to the decoder foot
      - 16.5
      - 2.96
-     - none
+     - 2.96
    * - PL0 to PL3, PH0 to PH3
      - Metal2 up the decoder, inside it
-     - 34.0
+     - 86.7
+     - 15.53
      - 6.09
-     - none
 
 The wordline, bitline and RBL coupling loads are subcircuits in
 ``cells/cambra_array.sp`` (``cambra_wwl_wire``, ``cambra_rwl_wire``,
-``cambra_rbl_wire``, ``cambra_rbl_couple``, ``cambra_wbl_wire``), which the
-array uses for its own wires. ``cambra_wwl_load`` and ``cambra_rwl_load`` add
-a row of the cell's gates to the wordline wire, for benches that leave the
-array out. The control nets are in ``cambra_wires`` in ``cells/cambra.sp``,
-and the predecode lines and the replica load are inside the decoder. The
-decoder and control benches include these files, so they carry the same
-loads as the macro. Gates of blocks that the control bench leaves out
-(precharge, write enables, mux and data gates) stay as lumped capacitors in
-that bench.
+``cambra_rbl_wire``, ``cambra_rbl_couple``, ``cambra_wbl_wire``) for benches
+that leave the array out. ``cambra_wwl_load`` and ``cambra_rwl_load`` add a
+row of the cell's gates to the wordline wire. The control nets are in
+``cambra_wires`` in ``cells/cambra.sp``, and the predecode lines and the
+replica load are inside the decoder. The decoder and control benches include
+these files, so they carry the same loads as the macro. Gates of blocks that
+the control bench leaves out (precharge, write enables, mux and data gates)
+stay as lumped capacitors in that bench.
 
 The new loads move the read access. With the output latches in the control
 block, ``signoff sim signoff/cambra.toml read_access --corner tt`` (typical

@@ -53,8 +53,9 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - Serious
      - ``signoff/column.limits.toml`` (kind analog) with the row ``column_function`` on the column
        alone. ``signoff/column.toml`` is added with the layout.
-     - The column bench ``benches/column_rw.sp`` exists on the schematic. The drawn column and its
-       configuration are pending.
+     - ``signoff run signoff/column.toml``: DRC, LVS, extraction and ``column_function`` at every
+       corner on the extracted column, with the planted layout fault ``rbl_contact_missing``
+       caught by LVS (``doc/column.rst``, Column sign-off).
    * - DR5
      - At ff, 85 C, a pass gate at 1.32 V and a read access device at 1.32 V each leak about as much
        as the pull-down, which puts the array near or over 1 uA.
@@ -84,10 +85,10 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - A neighbouring RBL discharging couples about 3.5 fF onto a victim holding 1. With a trip at
        0.65 VDD a false trip at sf, 0 C, 1.08 V is close.
      - Moderate
-     - Sense trip near 0.5 VDD, a 3.5 fF coupling capacitor between neighbouring RBLs in the
-       array's wire loads, and a supply line between RBLs in the layout.
-     - ``checkerboard`` at sf, 0 C, 1.08 V, which puts opposite data on neighbouring columns. After
-       the layout, the column bench on the extracted column.
+     - Sense trip near 0.5 VDD, and a VSS line on Metal2 between the RBLs of neighbouring columns
+       in the drawn column, so that no two RBLs are neighbours.
+     - ``checkerboard`` at sf, 0 C, 1.08 V on the extracted column, which puts opposite data on
+       neighbouring columns, and ``column_couple`` on three extracted columns (``doc/column.rst``).
    * - DR9
      - In this PDK a longer channel has a lower threshold, so a longer channel raises leakage.
      - Moderate
@@ -113,8 +114,12 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - Once the column is drawn, ``read_access`` builds the macro from the extracted column and
        fails when that netlist is missing. Estimated wire loads are removed only in decks that use
        the extraction.
-     - Not built yet: the column is not drawn. ``read_access`` runs on the schematic with estimated
-       wire loads, and the extracted figure stands in ``signoff/pending``.
+     - ``read_access`` on the extracted column. The deck measures the read-stack mid node of a
+       far-row cell, a net of the column (``xcell15_mid``) only in the extraction, so the row gets
+       no value on the schematic: ``signoff sim signoff/cambra.toml read_access --corner tt
+       --schematic`` on commit 22064b2 failed every point with "no such vector", while the same
+       bench without ``--schematic`` measured them. A run folder's ``cells.spice`` holds the
+       extracted ``cambra_column`` with its capacitors.
    * - R2.2
      - With data that depends only on A[1] and A[0], words w and w + 16 hold equal values, so a
        predecode line that drops A4 aliases rows 0 to 3 onto rows 8 to 11 and passes both the
@@ -135,14 +140,17 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - Moderate
      - ``column_couple`` reads three columns, the middle one holding 0 between two that discharge,
        with the array's own RBL wire and coupling subcircuits.
-     - ``column_couple`` at tt, sf and fs (``doc/column.rst``), and the checkerboard at every corner.
+     - ``column_couple`` at tt, sf and fs, rerun on three extracted columns (lowest victim RBL
+       1.036 V at sf, 0.498 V over the trip, ``doc/column.rst``), and the checkerboard at every
+       corner.
    * - R3.2
      - The replica wordline and the control bench's wordlines carried thin 0.15/0.13 gates, lighter
        than the real row, so RWLR fell early and every change of the cell shrank the latch-enable
        margin unseen.
      - Moderate
      - ``scripts/gen_macro.tcl`` reads every device of ``cambra_bitcell`` gated by WWL or RWL, model
-       and size, and the decoder's replica and the benches' row loads are built from them.
+       and size, and the decoder's replica and the benches' row loads are built from them, with
+       the wordline wire of 16 extracted columns.
      - ``decoder`` and ``ctrl`` benches, and ``latch_enable_order`` at every corner.
    * - R3.3
      - WPH, RPH, SEL, SELB, AL, the predecode lines, DO and RWLR had no wire load.
@@ -198,8 +206,11 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
      - The thick-oxide cell is larger, since ThickGateOx rules keep the thin read transistor from
        sharing a diffusion with a thick foot.
      - Minor
-     - The wire loads are estimated from a 5.8 by 1.7 um cell pitch (``scripts/gen_macro.tcl``).
-     - Every whole-macro bench through ``cells/cambra_array.sp`` and ``cells/cambra.sp``.
+     - The cell is drawn (4.90 by 5.10 um) with the thin driver and the thick foot on one strip,
+       0.68 um gate to gate (TGO.c and TGO.d). The array takes its bitlines and wordlines from the
+       extracted column, and the remaining estimates use the drawn pitch (``scripts/gen_macro.tcl``).
+     - Every whole-macro bench through the extracted ``cambra_column``, and the extracted
+       capacitances against the estimates in ``doc/column.rst``.
    * - R4.1
      - At sf, 0 C, 1.08 V a 0.60/0.45 thick-oxide foot carries about 8 uA, and a foot 3 sigma weak
        could lose to the keeper, so the read bitline would reach its trip late and the output latch

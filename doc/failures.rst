@@ -155,3 +155,35 @@ Whole-macro benches
   keep the iteration from diverging. The bit-counting benches keep trtol=2, which took all ten
   points through in the whole runs on commits edb8e0a, e713215 and f0f6f85, and the stop stays open
   as ``checkerboard_stop`` in ``signoff/pending``.
+
+Column layout
+-------------
+
+- **The thick-oxide marker closed over the thin data devices of the write port.** With the write
+  strip 0.50 um under row 0, Magic bridged the thick-oxide region of row 0's read feet to that of
+  the write enables, and the closing that follows covered 0.23 um of the thin data strip (TGO.a
+  and TGO.d in the kit deck; Magic's own DRC was clean). The foot was moved 0.60 um further down,
+  so the two regions are more than 0.86 um apart and never bridged.
+- **A 5 nm sliver of thick-oxide marker failed TGO.e at every pair boundary.** The PMOS strips of a
+  mirrored pair left a 0.04 um gap between their markers, which Magic filled in the parent and
+  left a sliver beside the n-well tie. The PMOS strip now ends 0.27 um under the cell edge, so the
+  two markers meet, and the VDDA rail became 0.16 um wide to make room. It can go no higher,
+  because the pull-up poly ends of a pair must stay 0.18 um apart (Gat.b).
+- **The pull-up poly ends of a mirrored pair were 0.14 um apart (Gat.b).** The first PMOS strip
+  sat 0.02 um too high; it was lowered to the position above.
+- **Substrate ties failed pSD.k.** A 0.30 by 0.44 um tie gives a pSD of 0.36 by 0.50 um, under the
+  0.25 um2 minimum, which only the kit's maximal deck checks. The cell tie became 0.30 by 0.70 um.
+  The first tie of the read port also drew a 0.15 um wide pSD bridge to the PMOS row, since Magic
+  joins pSD regions that come close (pSD.a); it was moved to the other end of the sense NMOS.
+- **The VDDA via could not land on its rail.** Its Metal1 pad came 0.17 um from the Q and QB
+  lines. The VDDA track was moved over the VDDA contact of the PMOS strip, where the via pad
+  merges with the contact's own Metal1, and the VSS track moved to the other side of the
+  pull-down gate with a short Metal1 jog to its contact.
+- **RBL carried 24.3 fF of wire in the first track plan.** RBL ran 0.34 um from VDDA and 0.57 um
+  from WBLB, and coupling to those two lines was three quarters of its capacitance. The tracks
+  were spread to give RBL at least 0.68 um on each side, which brought it to 16.8 fF. The cost
+  is a heavier WBLB (28.2 fF), which slows the slowest write at ss to 2.35 ns, about half of the
+  write wordline.
+- **The first read-port trip replica in column_rw was a read port outside the column.** signoff
+  then judged the row on a block with no layout of its own. The replica is now a second extracted
+  column with every wordline low and its precharge off, whose RBL is ramped.
