@@ -419,8 +419,8 @@ below, which was made before the cell was drawn, for two reasons. The
 1.60 um foot is laid with its width along the bitline, so the read strip
 is 1.60 um tall instead of fitting beside the NMOS strip, and every row of
 the cell (read stack, write wordline, NMOS strip, the 1.24 um NWell gap and
-the PMOS strip) stacks along the bitline, with one substrate tie and one
-NWell tie in each cell. The thin driver shares the foot's strip
+the PMOS strip) stacks along the bitline, with one substrate tie in each
+cell and one NWell tie for each mirrored pair. The thin driver shares the foot's strip
 (TGO.c and TGO.d), which is allowed and which the estimate had ruled out.
 
 The estimate was made from the SG13G2 Layout Rules

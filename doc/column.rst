@@ -58,7 +58,8 @@ The cell is 4.90 by 5.10 um (24.99 um2). From the bottom up it holds:
 - The NMOS strip: WBL contact, pass gate, Q, pull-down, VSS, pull-down, QB, pass gate, WBLB
   contact.
 - The cross-coupling, in the 1.24 um that NW.c1 and NW.d1 set between thick-oxide NMOS and PMOS.
-- The PMOS strip with an n-well tie, under the VDDA rail.
+- The PMOS strip under the VDDA rail. Each mirrored pair shares one n-well tie, whose contact is
+  centred on the rail between the two cells and drawn in the column.
 
 Every device is drawn as one finger at its schematic size, and LVS matches sizes within 1%:
 
@@ -186,7 +187,7 @@ with the estimates that the schematic benches used before. Device capacitance is
      - Estimate before (fF)
      - Largest part of the extracted figure
    * - RBL
-     - 16.79
+     - 16.74
      - 2.49 to ground, 1.28 to each neighbouring RBL
      - 4.8 to VDDA and 5.3 to WBLB, the Metal2 lines beside it
    * - WBL
@@ -194,7 +195,7 @@ with the estimates that the schematic benches used before. Device capacitance is
      - 5.05
      - 7.3 to VSS
    * - WBLB
-     - 28.19
+     - 28.10
      - 5.05
      - 17.3 to VSS, mostly the edge line 0.22 um away
    * - WWL, one column
@@ -208,7 +209,7 @@ with the estimates that the schematic benches used before. Device capacitance is
 
 The RBL carries about three times the estimate. An earlier track plan of the same script (not
 committed), with RBL 0.34 um from VDDA, gave 24.3 fF, and spreading the tracks brought it to
-16.8 fF (``doc/failures.rst``). The replica wordline in the decoder and the wordline loads of the
+16.7 fF (``doc/failures.rst``). The replica wordline in the decoder and the wordline loads of the
 control bench now take the extracted figure for 16 columns (``scripts/gen_macro.tcl``). PCH_B
 crosses every column on a Metal1 line of the foot (1.41 fF a column in the extraction), so its
 estimated wire is now only the lead from the control.

@@ -207,7 +207,7 @@ control block, half the side of its 66 kit cells.
    * - RBL, for benches without the array
      - one extracted column
      - 90.3
-     - 16.79
+     - 16.74
      - 2.49
    * - RBL to the next column's RBL
      - two bare Metal2 lines one pitch apart, a bound (a VSS line runs between them)
@@ -217,7 +217,7 @@ control block, half the side of its 66 kit cells.
    * - WBL, WBLB, for benches without the array
      - one extracted column, WBLB (the heavier)
      - 90.3
-     - 28.19
+     - 28.10
      - 5.05
    * - PCH_B
      - Metal2 from the control, then the extracted columns (1.41 fF each)

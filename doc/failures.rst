@@ -181,8 +181,8 @@ Column layout
   pull-down gate with a short Metal1 jog to its contact.
 - **RBL carried 24.3 fF of wire in the first track plan.** RBL ran 0.34 um from VDDA and 0.57 um
   from WBLB, and coupling to those two lines was three quarters of its capacitance. The tracks
-  were spread to give RBL at least 0.68 um on each side, which brought it to 16.8 fF. The cost
-  is a heavier WBLB (28.2 fF), which slows the slowest write at ss to 2.35 ns, about half of the
+  were spread to give RBL at least 0.68 um on each side, which brought it to 16.7 fF. The cost
+  is a heavier WBLB (28.1 fF), which slows the slowest write at ss to 2.35 ns, about half of the
   write wordline.
 - **The first read-port trip replica in column_rw was a read port outside the column.** signoff
   then judged the row on a block with no layout of its own. The replica is now a second extracted

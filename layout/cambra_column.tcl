@@ -52,7 +52,7 @@ proc port_label {name layer x1 y1 x2 y2 {port yes}} {
 # The cell is 4.90 by 5.10 um. Bottom to top: the read wordline, the read
 # stack, the write wordline, the NMOS strip, the cross-coupling and the PMOS
 # strip under the VDDA rail. Odd rows are mirrored, so a pair shares its
-# n-well, its VDDA rail and its thick-oxide region.
+# n-well, its n-well tie, its VDDA rail and its thick-oxide region.
 set cell_width 4.90
 set cell_height 5.10
 
@@ -97,6 +97,7 @@ set track(RBL) 3.45
 set track(WBLB) 4.33
 set track(VSS_EDGE) 4.75
 set foot_drop 0.60
+set tie_x 3.95             ;# n-well tie beside the PMOS strip
 
 proc draw_bitcell {} {
     global cell_width cell_height strip_left pass_left pull_left pull_right pass_right strip_right
@@ -183,15 +184,9 @@ proc draw_bitcell {} {
     contact hvpdc $pvdda_x $prow y
     contact hvpdc $pqb_x $prow y
 
-    # N-WELL TIE
-    set tie_x 3.95
-    paint_box hvnsd $tie_x [expr {$prow - 0.07}] [expr {$tie_x + 0.30}] [expr {$prow + 0.35}]
-    contact hvnsc [expr {$tie_x + 0.07}] $prow y
-
     # VDDA RAIL
     paint_box metal1 0 $rail_bottom $cell_width $cell_height
     paint_box metal1 [expr {$pvdda_x - 0.05}] [expr {$prow - 0.05}] [expr {$pvdda_x + 0.21}] $cell_height
-    paint_box metal1 [expr {$tie_x + 0.02}] [expr {$prow - 0.05}] [expr {$tie_x + 0.28}] $cell_height
 
     # STORAGE NODES
     # Q and QB rise from the NMOS strip to the PMOS strip and jog across to
@@ -442,7 +437,7 @@ proc place {cell name x y {orientation ""}} {
 }
 
 proc draw_column {} {
-    global cell_width cell_height track wwl_bottom rwl_bottom foot_pins foot_drop
+    global cell_width cell_height track wwl_bottom rwl_bottom foot_pins foot_drop tie_x
     load cambra_column
     for {set row 0} {$row < 16} {incr row} {
         if {$row % 2 == 0} {
@@ -455,9 +450,15 @@ proc draw_column {} {
     getcell cambra_column_foot child 0 0 parent 0 [um -$foot_drop]
     identify XFOOT
 
-    # VDDA rails of each pair to the VDDA track
+    # PAIR BOUNDARIES
+    # Each mirrored pair shares one n-well tie, centred on its VDDA rail, and
+    # the rail meets the VDDA track there.
     for {set row 1} {$row < 16} {incr row 2} {
-        via1 $track(VDDA) [expr {$row * $cell_height}]
+        set y [expr {$row * $cell_height}]
+        paint_box hvnsd $tie_x [expr {$y - 0.21}] [expr {$tie_x + 0.30}] [expr {$y + 0.21}]
+        paint_box hvnsc [expr {$tie_x + 0.07}] [expr {$y - 0.08}] [expr {$tie_x + 0.23}] [expr {$y + 0.08}]
+        paint_box metal1 [expr {$tie_x + 0.02}] [expr {$y - 0.08}] [expr {$tie_x + 0.28}] [expr {$y + 0.08}]
+        via1 $track(VDDA) $y
     }
 
     # PORTS

@@ -142,7 +142,7 @@ proc row_gate_lines {port node prefix {path ""}} {
 # row 0.22 um away. A row of the array is 16 such segments. WBLB, the heavier of the pair, stands
 # for both write bitlines.
 array set column_wordline_cap {WWL 1.32 RWL 1.61}
-array set column_bitline_cap {RBL 16.79 WBL 28.19}
+array set column_bitline_cap {RBL 16.74 WBL 28.10}
 
 proc wordline_cap {port} {
     global columns column_wordline_cap

@@ -630,11 +630,9 @@ proc rectangles {region} {
 
 proc transpose {region} {
     set swapped {}
-    foreach slab $region {
-        lassign $slab low high intervals
-        foreach {y0 y1} $intervals {
-            lappend swapped [list $y0 $low $y1 $high]
-        }
+    foreach rectangle [rectangles $region] {
+        lassign $rectangle x0 y0 x1 y1
+        lappend swapped [list $y0 $x0 $y1 $x1]
     }
     return [region $swapped]
 }
