@@ -187,3 +187,10 @@ Column layout
 - **The first read-port trip replica in column_rw was a read port outside the column.** signoff
   then judged the row on a block with no layout of its own. The replica is now a second extracted
   column with every wordline low and its precharge off, whose RBL is ramped.
+- **read_access stopped at ss, 0 C on the extracted column.** The whole CI run on commit a8dbd0b
+  (one n-well tie for each pair) stopped read_access at ss, 1.08 V, 0 C with 'Timestep too
+  small' on node vdd at 42.77 ns, at trtol=0.5, while the same bench had run at that point on the
+  layout of commit 22064b2 (3.238 ns). The stop has the signature of ``checkerboard_stop`` in
+  ``signoff/pending`` (node vdd, a step of 2.5e-21 s), which small changes of the circuit move,
+  and it was not probed further. The timing bench now runs at the converged reference setting (gear, reltol=1e-4, trtol=1, 50 ps
+  maximum step), which the earlier comparison in ``doc/simulation.rst`` had already run at ss.

@@ -35,8 +35,10 @@ Transient settings
        default trtol of 7 the checkerboard at ss and sf, 1.08 V stopped with 'Timestep too
        small' after a Newton iterate turned NaN (``doc/failures.rst``).
    * - read_access
-     - ``.option klu trtol=0.5``
-     - Access and latch-enable order within 5 ps of a converged reference.
+     - ``.option klu method=gear reltol=1e-4 trtol=1``, 50 ps maximum step
+     - The converged reference below. Until the column was drawn the bench ran at trtol=0.5,
+       within 5 ps of it, but with the extracted column that setting stopped with 'Timestep too
+       small' at ss, 0 C (``doc/failures.rst``).
 
 The reference is the same deck at ``trtol=1 reltol=1e-4`` with a 50 ps maximum step. The runs
 below were made with ``signoff sim`` from a scratch configuration that points at copies of

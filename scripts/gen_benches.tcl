@@ -196,8 +196,11 @@ proc range {prefix count} {
 # The bit-counting benches keep trtol=2. At the default the checkerboard at ss and sf, 1.08 V
 # stopped with 'Timestep too small' in a read after retention: a Newton iterate turned NaN and
 # ngspice carried it into every retry at a smaller step (doc/failures.rst).
+# The timing bench runs at the converged reference setting with a 50 ps maximum step. With the
+# extracted column it stopped the same way at trtol=0.5, at ss and 0 C (doc/failures.rst).
 set options(source) ".option klu trtol=2"
-set options(kit) ".option klu trtol=0.5"
+set options(kit) ".option klu method=gear reltol=1e-4 trtol=1"
+set timing_step 50p
 set drive(CLK) 1k   ;# sg13g2_buf_4, from the slope of its Liberty delay table
 set drive(pin) 2k   ;# sg13g2_buf_2
 
@@ -273,8 +276,8 @@ proc harness {title plan drivers} {
     join $out "\n"
 }
 
-proc tran_line {plan} {
-    format ".tran 0.5n %.1fn 0 2n" [dict get $plan stop]
+proc tran_line {plan {step 2n}} {
+    format ".tran 0.5n %.1fn 0 %s" [dict get $plan stop] $step
 }
 
 # A transient that stops early (a time step too small) voids the run rather than reading short
@@ -447,7 +450,7 @@ foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
 for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
 lappend order_nodes v(xdut.wwl15) v(xdut.rwl15) v(ref1) v(ref3)
 lappend order_nodes v(xdut.xarr.xcol0.xcell15_mid)
-append text "\n[tran_line $plan]\n\n.control\n[saves $order_nodes]\nrun\n"
+append text "\n[tran_line $plan $timing_step]\n\n.control\n[saves $order_nodes]\nrun\n"
 append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
 append text "[finished_check [dict get $plan stop]]\n"
 append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
