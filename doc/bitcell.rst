@@ -397,7 +397,9 @@ that deck within 6 ps, so it was used for the other points. The landed thin-oxid
 
 On the macro as it stands (floorplan wire loads, the read access bench of ``doc/simulation.rst``
 at trtol=0.5 with every unselected cell storing 1), the whole ``.ci/run`` on a clean clone of
-commit e713215 gave 2.887 ns at ss, 0 C and 2.986 ns at ss, 85 C.
+commit e713215 gave 2.887 ns at ss, 0 C and 2.986 ns at ss, 85 C. On the extracted column the whole CI run on commit 9c1adb2 gave
+3.229 ns at ss, 0 C and 3.354 ns at ss, 85 C, mostly from the heavier RBL
+(``doc/column.rst``, Extracted column).
 
 Every point meets the 5 ns row. Against the 3.5 ns stretch row, which is
 judged on the extracted column, the schematic leaves 0.49 ns at 85 C. The

@@ -130,10 +130,10 @@ Column sign-off
 ---------------
 
 ``signoff/column.toml`` (kind analog) holds the drawn column to DRC, LVS and the row
-``column_function`` on its capacitance-only extraction. The run of ``signoff run
-signoff/column.toml`` on the layout of commit 22064b2 passed: no DRC error, an LVS match, 32 bits
-read back with no error at every corner, and the planted layout fault (``rbl_contact_missing``)
-failed LVS. The bench's design figures from that run:
+``column_function`` on its capacitance-only extraction. In the whole CI run on a clean clone of
+commit 9c1adb2 it ended SIGNOFF PASS: no DRC error, an LVS match, 32 bits read back with no error
+at every corner, and the planted layout fault (``rbl_contact_missing``) failed LVS. The bench's
+design figures from that run:
 
 .. list-table::
    :header-rows: 1
@@ -144,29 +144,29 @@ failed LVS. The bench's design figures from that run:
      - Slowest write (ns)
    * - tt, 1.20 V, 27 C
      - 0.543
-     - 0.438
-     - 1.254
+     - 0.437
+     - 1.249
    * - ss, 1.08 V, 0 C
      - 0.500
-     - 0.712
-     - 2.352
+     - 0.711
+     - 2.345
    * - ff, 1.32 V, 85 C
      - 0.568
-     - 0.380
-     - 0.934
+     - 0.379
+     - 0.930
    * - sf, 1.08 V, 0 C
      - 0.534
-     - 0.554
-     - 1.993
+     - 0.552
+     - 1.988
    * - fs, 1.08 V, 85 C
      - 0.453
-     - 0.641
-     - 1.654
+     - 0.640
+     - 1.649
 
 The slowest write still leaves about half of the 4.5 ns write wordline at ss.
 
 ``scripts/kit_rules.tcl`` measures the two kit rules that the kit's deck leaves out, on the same
-GDS (``make kit-rules``). The farthest point of an N+ area from a substrate tie is 4.41 um (LU.b,
+GDS (``make kit-rules``, in the same run). The farthest point of an N+ area from a substrate tie is 4.41 um (LU.b,
 at most 20 um), since every cell has its own tie. The only wide metal is the 0.40 um VSS strap
 across each cell on Metal1, and its smallest space is 0.63 um (at least 0.22 um).
 
@@ -176,7 +176,7 @@ Extracted column
 Once the column is drawn, every bench that instantiates ``cambra_column`` simulates its
 extraction, and the array (``cells/cambra_array.sp``) no longer adds estimated wire to its
 bitlines and wordlines. The table compares the extracted wire of one column, summed over every
-capacitor on the net in ``signoff extract signoff/column.toml cambra_column`` on commit 22064b2,
+capacitor on the net in ``signoff extract signoff/column.toml cambra_column`` on commit a8dbd0b,
 with the estimates that the schematic benches used before. Device capacitance is in neither.
 
 .. list-table::

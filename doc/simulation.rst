@@ -191,6 +191,12 @@ three ways down, each on the first 170 ns of the deck of commit 9d86ae7 at tt, 1
 Gear integration, tried for the stop, cost about 40% more than the default on whole points (ten
 or eleven runs sharing the cores, ``doc/failures.rst``).
 
+With the extracted column (capacitance only, about 610 capacitors a column) the whole CI run on a
+clean clone of commit 9c1adb2 took 2117.6 to 2320.6 CPU s for a checkerboard point, 2548.8 s for
+readwrite and 780.1 to 872.2 s for read_access at its converged reference setting, with eight
+runs sharing the cores. The run took 5096 s of wall time and 543.2 CPU minutes, against 3301 s and
+329.5 CPU minutes on the schematic column (commit 5b0ce85).
+
 The budget stands as ``checkerboard_cpu`` in ``signoff/pending``. The CPU seconds of every point
 in the whole CI run are in the README. Ten checkerboard points at the committed setting, taken at
 the tt figure, come to about 250 CPU minutes run alone, more than two cores give in the 120

@@ -56,51 +56,61 @@ the rising edge and may change 0.1 ns after it. The SPICE subcircuit is `cambra`
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (the build, the tool tests, then
-`signoff run signoff/cambra.toml`) on a clean clone of commit e713215 with an empty HOME, on
-2026-12-26, which ended SIGNOFF OPEN. A second whole run, on a clean clone of commit f0f6f85 (docs
-and pending changes only), gave the same figures (identical values file), and so did a third, on
-commit 5b0ce85 (docs and pending changes only; the same worst-corner figure for every row). All are
-simulated on the schematic with the thick-oxide storage core: the column is not drawn yet, so no
-figure comes from an extracted layout, and the real-number model is not built, so none comes from
-the model. The SNM rows give mean minus 3 sigma of 30 mismatch samples at each of the five corners.
-The table gives the worst corner, as signoff judged it, and in brackets the tt value, worked out
-with the same statistic from that run's 30 sample logs at tt.
+Every figure in the extracted column below comes from one run of `.ci/run` (the build, the tool
+tests, the kit-rule measurement on the drawn column, then `signoff run` on `signoff/cambra.toml`
+and `signoff/column.toml`) on a clean clone of commit 9c1adb2 with an empty HOME, on 2026-12-26.
+The macro's configuration ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and
+the column's ended SIGNOFF PASS. Since the column is drawn, every whole-macro bench simulates its
+capacitance-only extraction, with the decoder, the column mux and the control on the schematic.
+The bit-cell rows (SNM and write margin) simulate the cell's schematic, as the specification sets
+them, so they did not move. The schematic column gives the same rows from the last run before
+the column was drawn (commit 5b0ce85, with estimated wire loads). The real-number model is not
+built, so no figure comes from the model. The SNM rows give mean minus 3 sigma of 30 mismatch
+samples at each of the five corners, at the worst corner as signoff judged it, and in brackets
+the tt value.
 
-| Row | Limit | Figure | Met |
-|---|---|---|---|
-| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | met |
-| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | met |
-| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | met |
-| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | met on the schematic; the extracted column is pending (`read_access_extracted`) |
-| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | 0.060 ns at ff (0.172 ns against two gate delays of 0.111 ns; tt 0.133) | met |
-| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | met |
-| checkerboard_bits | at least 512 | 512 at all ten points | met |
-| retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA (VDD 13.38, VDDA 4.75; periphery 1035.6 nA, printed apart) | met |
-| supply_current, tt, 50 MHz | at most 120 uA | 70.38 uA (VDD 63.33, VDDA 7.05; the bench's own cells on a separate supply) | met |
-| function_typical, tt | 0 bit errors | 0 | met |
-| function_typical_bits, tt | at least 64 | 512 | met |
-| function_typical_all_words (own row), tt | at least 512 | 512 | met |
-| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | met |
-| read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | met on the schematic |
-| model_access | at most 15 % | no figure: the model is not built | pending |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | as specified | no figure: the logic bench and the flow script are not built | pending |
+| Row | Limit | Schematic column (5b0ce85) | Extracted column (9c1adb2) | Met |
+|---|---|---|---|---|
+| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | same, cell schematic | met |
+| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | same, cell schematic | met |
+| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | same, cell schematic | met |
+| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | 3.229 ns at 0 C, 3.354 ns at 85 C | met |
+| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | 0.060 ns at ff | 0.111 ns at ff (0.222 ns against two gate delays of 0.111 ns; tt 0.198) | met |
+| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | 0 at all ten points | met |
+| checkerboard_bits | at least 512 | 512 at all ten points | 512 at all ten points | met |
+| retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA | 17.92 nA (VDD 13.20, VDDA 4.72; periphery 1034.3 nA, printed apart) | met |
+| supply_current, tt, 50 MHz | at most 120 uA | 70.38 uA (VDD 63.33, VDDA 7.05) | 84.50 uA (VDD 68.27, VDDA 16.23) | met |
+| function_typical, tt | 0 bit errors | 0 | 0 | met |
+| function_typical_bits, tt | at least 64 | 512 | 512 | met |
+| function_typical_all_words (own row), tt | at least 512 | 512 | 512 | met |
+| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | same, cell schematic | met |
+| read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | 3.354 ns at ss, 85 C | met |
+| column_function, column_function_bits (column configuration) | 0 errors, at least 32 bits | not drawn | 0 errors in 32 bits at every corner | met |
+| model_access | at most 15 % | no figure: the model is not built | no figure | pending |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | as specified | no figure: the logic bench and the flow script are not built | no figure | pending |
 
-The retention leakage of the array splits by path into 2.90 nA in the cell cores, 1.42 nA from
-the write bitlines into the cells, 3.63 nA from the read bitlines into the cells, 9.75 nA in the
-read ports and 0.42 nA in the write ports (per-path probes of the leakage bench, same run). The
-periphery's standby current is what a user adds to the array's for the whole macro in retention.
+The drawn column passes the kit's DRC deck with no error and matches its schematic in LVS, and
+the planted layout fault (`rbl_contact_missing`) fails LVS. The kit rules that the deck leaves
+out, measured by `scripts/kit_rules.tcl` on the same GDS, give 4.41 um from the farthest N+ point
+to a substrate tie (LU.b, at most 20 um) and 0.63 um beside the only wide Metal1 (at least
+0.22 um).
 
-Each whole-macro bench printed its CPU time with up to eight runs sharing the cores: a checkerboard
-point 1541.6 to 1770.9 s (trtol=2), readwrite 1673.6 s, read_access 257.1 to 327.5 s (trtol=0.5),
-supply_current 224.7 s. Run alone, a checkerboard point at tt, 1.08 V cost 1508.8 CPU seconds at
-the committed trtol=2 (commit 81b172e) and 965.2 s at the default trtol on an earlier deck (commit
-9d86ae7), both over the budget of 15 CPU minutes, which stands as `checkerboard_cpu` in
-`signoff/pending` (`doc/simulation.rst`). The whole `.ci/run` took 3507 s of wall time on the
-8-core machine (3386 s on commit f0f6f85, where a checkerboard point took 1495.9 to 1683.1 CPU s,
-readwrite 1702.0, read_access 260.8 to 292.9 and supply_current 208.4, and 3301 s on commit
-5b0ce85, which used 329.5 CPU minutes in all); the ten checkerboard points alone need about 250 CPU
-minutes, more than a 2-core machine gives in the 120 minutes of CI.
+The extracted column reads slower and draws more supply current than the schematic with its
+estimated loads, since its RBL carries 16.7 fF of wire and its write bitlines 10.6 and 28.1 fF
+(`doc/column.rst`, Extracted column). The read access at ss, 85 C stays 0.15 ns under the stretch
+limit. The retention leakage of the array splits by path into 2.90 nA in the cell cores, 1.42 nA
+from the write bitlines into the cells, 3.63 nA from the read bitlines into the cells, 9.75 nA in
+the read ports and 0.42 nA in the write ports (per-path probes of the leakage bench, same run).
+The periphery's standby current is what a user adds to the array's for the whole macro in
+retention.
+
+Each whole-macro bench printed its CPU time with up to eight runs sharing the cores: a
+checkerboard point 2117.6 to 2320.6 s (trtol=2), readwrite 2548.8 s, read_access 780.1 to 872.2 s (the converged
+reference setting, `doc/simulation.rst`), supply_current 306.7 s. The whole `.ci/run` took 5096 s
+of wall time on the 8-core machine and used 543.2 CPU minutes, over the budget of 60 minutes,
+and a checkerboard point is over its budget of 15 CPU minutes; both stand in `signoff/pending`
+(`checkerboard_cpu`). A 2-core machine would need about 270 minutes, more than the 120
+minutes of CI.
 
 ## Commands
 
