@@ -212,7 +212,7 @@ committed), with RBL 0.34 um from VDDA, gave 24.3 fF, and spreading the tracks b
 16.7 fF (``doc/failures.rst``). The replica wordline in the decoder and the wordline loads of the
 control bench now take the extracted figure for 16 columns (``scripts/gen_macro.tcl``). PCH_B
 crosses every column on a Metal1 line of the foot (1.41 fF a column in the extraction), so its
-estimated wire is now only the lead from the control.
+estimated wire is now only the run from the control to the first column.
 
 Block figures
 -------------
