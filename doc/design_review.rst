@@ -119,7 +119,9 @@ the review of the thick-oxide storage core. A finding whose part is not built ye
        no value on the schematic: ``signoff sim signoff/cambra.toml read_access --corner tt
        --schematic`` on commit 22064b2 failed every point with "no such vector", while the same
        bench without ``--schematic`` measured them. A run folder's ``cells.spice`` holds the
-       extracted ``cambra_column`` with its capacitors.
+       extracted ``cambra_column`` with its capacitors. The measure itself (``stack_mid_min_v``) gates nothing.
+       It reads -0.21 to -0.25 V at every corner in the CI run on commit 9c1adb2, a dip of the
+       far-row mid node below ground that was not examined further.
    * - R2.2
      - With data that depends only on A[1] and A[0], words w and w + 16 hold equal values, so a
        predecode line that drops A4 aliases rows 0 to 3 onto rows 8 to 11 and passes both the
