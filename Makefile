@@ -10,10 +10,10 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/cambra_column.sp cells/cambra_decoder.sp cells/cambra_array.sp cells/cambra.sp \
-	benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
-	benches/supply_current.sp benches/leakage.sp
+	cells/cambra_start.ic benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
+	benches/supply_current.sp benches/leakage.sp benches/typical_short.sp benches/random_sequence.sp
 
-.PHONY: all ctrl layout plots generated check-generated test tool-tests kit-rules signoff typical crossings clean
+.PHONY: all ctrl flow layout plots generated check-generated test tool-tests kit-rules signoff typical random crossings clean
 
 all: ctrl layout check-generated
 
@@ -24,6 +24,10 @@ build/ctrl/cambra_ctrl.sp: rtl/cambra_ctrl.sv scripts/synth_ctrl.tcl scripts/spi
 	mkdir -p build/ctrl
 	$(YOSYS) -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(TCLSH) scripts/spice_supplies.tcl build/ctrl
+
+# Place and route of the control through the kit's stock OpenROAD flow, into build/flow
+flow: ctrl
+	$(TCLSH) scripts/flow_ctrl.tcl
 
 # LAYOUT
 layout: build/layout/cambra_column.gds
@@ -66,9 +70,19 @@ signoff: ctrl layout
 
 test: tool-tests kit-rules signoff
 
-# Main job: the typical write and read of all 32 words.
+# Main job: four words in two rows, both columns of a pair, written and read back at the typical
+# corner in a few CPU minutes. The write and read of all 32 words runs in make test.
+SIM_CONFIG ?= signoff/cambra.toml
 typical: ctrl
-	signoff sim signoff/cambra.toml readwrite --corner tt
+	signoff sim $(SIM_CONFIG) typical_short --corner tt --out build/typical
+	$(TCLSH) scripts/typical_table.tcl build/typical/spec/typical_short/tt/run.log
+
+# Outside CI: a seeded random sequence of writes and reads from the start state at the ten
+# checkerboard points, two runs at once unless RANDOM_JOBS says more. Results in build/random.
+RANDOM_JOBS ?= 2
+random: ctrl
+	signoff sim $(SIM_CONFIG) random_sequence --corner tt,ss,ff,sf,fs --at vdd=1.08,1.32 \
+	  -j $(RANDOM_JOBS) --out build/random
 
 # Outside CI: each block's shortest bench at the crossings of the specified supply and
 # temperature ends, two runs at once unless CROSSINGS_JOBS says more. Results in build/crossings.

@@ -11,7 +11,7 @@
 # each falling segment. The margin of a direction is the bitline voltage at
 # the flip.
 
-source [file join [file dirname [info script]] .. tools snm snm.tcl]
+source [file join [file dirname [info script]] write_margin_lib.tcl]
 
 set points_per_segment 500
 
@@ -81,107 +81,14 @@ foreach pattern {{(?i)^error} {(?i)simulation interrupted} {(?i)no convergence}}
     }
 }
 
-# STRICT READ
+# MARGIN
 
-if {![file readable $data]} {
-    fail "ngspice wrote no $data"
+if {[catch {write_margin::read_sweep $data $points_per_segment} points]} {
+    fail $points
 }
-set channel [open $data r]
-set lines [split [string trim [read $channel]] \n]
-close $channel
-set expected {v-sweep v(s) v(q) v(qb) v(wbl) v(wblb)}
-if {[regexp -all -inline {\S+} [string tolower [lindex $lines 0]]] ne $expected} {
-    fail "$data has header \"[lindex $lines 0]\", expected \"$expected\""
+if {[catch {write_margin::measure $points $points_per_segment $vdd} result]} {
+    fail $result
 }
-set lines [lrange $lines 1 end]
-set count [expr {4 * $points_per_segment + 1}]
-if {[llength $lines] != $count} {
-    fail "$data has [llength $lines] points, expected $count"
-}
-
-set points {}
-set k 0
-foreach line $lines {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 6} {
-        fail "$data point $k has [llength $fields] fields, expected 6"
-    }
-    set values {}
-    foreach field $fields {
-        if {[catch {snm::number $field "$data point $k"} value]} {
-            fail $value
-        }
-        lappend values $value
-    }
-    set s [lindex $values 1]
-    if {abs($s - $k * $step) > 1e-6} {
-        fail "$data point $k is at S = $s, expected [expr {$k * $step}]"
-    }
-    lappend points [lrange $values 1 end]
-    incr k
-}
-
-# FLIP POINTS
-
-# Index of the point at S = segment boundary
-proc index {s} {
-    return [expr {$s * $::points_per_segment}]
-}
-
-# State at one point: +1 for Q = 1, -1 for Q = 0, 0 when neither node is
-# within a quarter of VDD of its rail.
-proc state {point} {
-    lassign $point s q qb
-    set split [expr {$q - $qb}]
-    if {$split > 0.5 * $::vdd} {
-        return 1
-    }
-    if {$split < -0.5 * $::vdd} {
-        return -1
-    }
-    return 0
-}
-
-# Bitline voltage where Q - QB changes sign inside one segment
-proc flip {from to bitline name} {
-    set first [lindex $::points [index $from]]
-    set flips {}
-    for {set k [index $from]} {$k < [index $to]} {incr k} {
-        lassign [lindex $::points $k] s0 q0 qb0 wbl0 wblb0
-        lassign [lindex $::points [expr {$k + 1}]] s1 q1 qb1 wbl1 wblb1
-        set d0 [expr {$q0 - $qb0}]
-        set d1 [expr {$q1 - $qb1}]
-        if {$d0 * $d1 < 0.0} {
-            set v0 [expr {$bitline eq "wbl" ? $wbl0 : $wblb0}]
-            set v1 [expr {$bitline eq "wbl" ? $wbl1 : $wblb1}]
-            lappend flips [expr {$v0 + ($v1 - $v0) * $d0 / ($d0 - $d1)}]
-        }
-    }
-    if {[llength $flips] == 0} {
-        fail "the cell never flips while [string toupper $bitline] falls to 0 ($name)"
-    }
-    if {[llength $flips] > 1} {
-        fail "the cell flips [llength $flips] times while [string toupper $bitline] falls ($name)"
-    }
-    return [lindex $flips 0]
-}
-
-foreach {s wanted what} {0 1 "Q = 1 forced" 1 1 "Q = 1 held half-selected" 2 -1 "Q = 0 written" 3 -1 "Q = 0 held half-selected" 4 1 "Q = 1 written"} {
-    if {[state [lindex $points [index $s]]] != $wanted} {
-        lassign [lindex $points [index $s]] s q qb
-        fail "at S = $s the cell is not in the state expected ($what): Q = $q, QB = $qb"
-    }
-}
-foreach {from to} {0 1 2 3} {
-    for {set k [index $from]} {$k <= [index $to]} {incr k} {
-        if {[state [lindex $points $k]] != [state [lindex $points [index $from]]]} {
-            fail "the cell changes state while a bitline rises (S = [lindex $points $k 0])"
-        }
-    }
-}
-
-set write0 [flip 1 2 wbl "writing 0"]
-set write1 [flip 3 4 wblb "writing 1"]
-puts [format "write0_mv = %.2f" [expr {1000.0 * $write0}]]
-puts [format "write1_mv = %.2f" [expr {1000.0 * $write1}]]
-puts [format "margin_mv = %.2f" [expr {1000.0 * min($write0, $write1)}]]
+puts [format "write0_mv = %.2f" [expr {1000.0 * [dict get $result write0]}]]
+puts [format "write1_mv = %.2f" [expr {1000.0 * [dict get $result write1]}]]
+puts [format "margin_mv = %.2f" [expr {1000.0 * [dict get $result margin]}]]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Types out the whole-macro benches benches/readwrite.sp, checkerboard.sp, read_access.sp and
-# supply_current.sp from one harness and an access list for each.
+# Types out the whole-macro benches benches/readwrite.sp, checkerboard.sp, read_access.sp,
+# supply_current.sp, typical_short.sp and random_sequence.sp from one harness and an access list
+# for each.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set bits 8
@@ -12,6 +13,7 @@ set edge 0.1           ;# PWL ramp
 set launch 0.1         ;# inputs change this long after each rising edge
 set sample_before 1.0  ;# Q is sampled this long before the next rising edge
 set retention_slot 160.0
+set start_word 0x00    ;# every word of cells/cambra_start.ic
 
 # ACCESS LISTS
 # Each entry is {W address data}, {R address} or {RET}; a read's expected word comes from the
@@ -77,11 +79,92 @@ proc supply_current_list {} {
 }
 set average(supply_current) {2 12}
 
+# Two words of row 0 and two of row 15, both columns of each pair, written and read back. Reads
+# alternate between a word and its inverse, so every output moves on every read.
+proc typical_short_list {} {
+    set list {}
+    foreach word {0 1 30 31} { lappend list [list W $word [distinct_word $word]] }
+    foreach word {0 1 30 31} { lappend list [list R $word] }
+    return $list
+}
+
+# RANDOM SEQUENCE
+# Seeded draws from a 32-bit linear congruential generator (the constants of Numerical Recipes),
+# so that the sequence is the same on every machine and Tcl version.
+set random_seed 1
+set random_cycles 24
+
+proc draw {bound} {
+    global random_state
+    set random_state [expr {($random_state * 1664525 + 1013904223) & 0xffffffff}]
+    expr {(($random_state >> 16) * $bound) >> 16}
+}
+
+# Words that hold the given data.
+proc holding {memoryName data} {
+    upvar $memoryName memory
+    set found {}
+    foreach word [lsort -integer [array names memory]] {
+        if {$memory($word) == $data} { lappend found $word }
+    }
+    return $found
+}
+
+# Every read returns the inverse of the read before it, so all eight outputs toggle on every read.
+# Each block ends in a read, and is drawn from three kinds: a write and a read of the same word; a
+# write of the interleaved word (A0 toggled) and a read of the word beside it; a stray write and a
+# read of any word that holds the wanted data. Where no word holds it, one is written first. Every
+# word starts at the start state's word.
+proc random_sequence_list {} {
+    global random_seed random_cycles random_state start_word words
+    set random_state $random_seed
+    for {set word 0} {$word < $words} {incr word} { set memory($word) $start_word }
+    set list {}
+    set want [draw 256]
+    set same 0
+    set interleaved 0
+    while {[llength $list] < $random_cycles} {
+        set block [expr {$list eq "" ? 0 : [draw 3]}]
+        set found [holding memory $want]
+        if {$block == 2} {
+            set stray [draw $words]
+            set data [draw 256]
+            lappend list [list W $stray $data]
+            set memory($stray) $data
+            set found [holding memory $want]
+        }
+        if {$block == 0 || $found eq ""} {
+            set word [draw $words]
+            lappend list [list W $word $want]
+            set memory($word) $want
+            if {$block != 1} { incr same }
+        } else {
+            set word [lindex $found [draw [llength $found]]]
+        }
+        if {$block == 1} {
+            set neighbour [expr {$word ^ 1}]
+            set data [draw 256]
+            lappend list [list W $neighbour $data]
+            set memory($neighbour) $data
+            incr interleaved
+        }
+        lappend list [list R $word]
+        set want [expr {~$want & 0xff}]
+    }
+    if {!$same || !$interleaved} {
+        error "random sequence: seed $random_seed gives no read after a write of the same and of the interleaved word"
+    }
+    return $list
+}
+
 # SCHEDULE
 # Turns an access list into PWL corners, read samples and expected words.
-proc schedule {accesses period} {
+proc schedule {accesses period {blank ""}} {
     global start edge launch sample_before retention_slot bits
     array set memory {}
+    if {$blank ne ""} {
+        for {set word 0} {$word < $::words} {incr word} { set memory($word) $blank }
+    }
     set time $start
     set clock [list 0 0]
     set vdda [list 0 vdd]
@@ -136,7 +219,7 @@ proc schedule {accesses period} {
         } else {
             set word [dict get $state A]
             if {![info exists memory($word)]} { error "read of word $word before any write" }
-            lappend reads [list $index [expr {$time + $period - $sample_before}] $memory($word)]
+            lappend reads [list $index [expr {$time + $period - $sample_before}] $memory($word) $word]
         }
         set time [expr {$time + $period}]
         incr index
@@ -291,27 +374,32 @@ proc finished_check {stop} {
     join $out "\n"
 }
 
-# Bit check over every read: samples each Q at the end of its cycle and counts mismatches.
-proc bit_check {plan} {
+# Bit check over every read: samples each Q at the end of its cycle and counts mismatches. With
+# table set, it also prints one line for each read: address, written word and read word.
+proc bit_check {plan {table 0}} {
     global bits
     set out {}
     set times {}
     set expected {}
+    set addresses {}
     foreach read [dict get $plan reads] {
-        lassign $read index time word
+        lassign $read index time word address
         lappend times [format "%.3fn" $time]
         lappend expected $word
+        lappend addresses $address
     }
     lappend out "linearize [join [lmap b [range q $bits] {format "v(%s)" $b}]] v(vsup)"
     lappend out "let half = 0.5*v(vsup)\[0\]"
     lappend out [wrap [concat "compose sample_time values" $times]]
     lappend out [wrap [concat "compose expected values" $expected]]
+    if {$table} { lappend out [wrap [concat "compose address values" $addresses]] }
     lappend out "let bit_errors = 0"
     lappend out "let bits_read = 0"
     lappend out "let k = 0"
     lappend out "while k lt length(sample_time)"
     lappend out "  let index = floor(sample_time\[k\]/0.5n + 0.5)"
     lappend out "  let word = expected\[k\]"
+    if {$table} { lappend out "  let read_word = 0" }
     for {set b 0} {$b < $bits} {incr b} {
         set weight [expr {1 << $b}]
         lappend out "  let want = floor(word/$weight) - 2*floor(word/[expr {2 * $weight}])"
@@ -319,6 +407,11 @@ proc bit_check {plan} {
         lappend out "  let got = (level/abs(level) + 1)/2"
         lappend out "  let bit_errors = bit_errors + abs(got - want)"
         lappend out "  let bits_read = bits_read + 1"
+        if {$table} { lappend out "  let read_word = read_word + $weight*got" }
+    }
+    if {$table} {
+        lappend out "  let read_address = address\[k\]"
+        lappend out {  echo "word $&read_address $&word $&read_word"}
     }
     lappend out "  let k = k + 1"
     lappend out "end"
@@ -436,6 +529,22 @@ foreach {name title period} {
     append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
     append text "[finished_check [dict get $plan stop]]\n"
     append text "[bit_check $plan]\n.endc\n.end"
+    write_deck $name $text
+}
+
+# BENCHES FROM THE START STATE
+foreach {name title period} [list \
+    typical_short "Cambra short typical bench: two words of row 0 and two of row 15 written and read back" 10.0 \
+    random_sequence "Cambra random sequence bench: writes and reads at 50 MHz from the start state, seed $random_seed" 20.0 \
+] {
+    set plan [schedule [${name}_list] $period $start_word]
+    set text [harness $title $plan source]
+    append text "\n.include ../cells/cambra_start.ic\n"
+    append text "\n[tran_line $plan]\n\n.control\n"
+    append text "[saves {}]\nrun\n"
+    append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+    append text "[finished_check [dict get $plan stop]]\n"
+    append text "[bit_check $plan [expr {$name eq "typical_short"}]]\n.endc\n.end"
     write_deck $name $text
 }
 
