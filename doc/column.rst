@@ -214,6 +214,40 @@ control bench now take the extracted figure for 16 columns (``scripts/gen_macro.
 crosses every column on a Metal1 line of the foot (1.41 fF a column in the extraction), so its
 estimated wire is now only the run from the control to the first column.
 
+Read access by stage
+--------------------
+
+The read of 0xFF from row 15, column 1 in the read access bench at tt, broken down by stage. The
+figures come from one run of ``benches/read_access.sp`` at tt with the stage nodes saved and
+measured on the read at 40 ns (the deck otherwise unchanged, same netlists as ``signoff sim
+signoff/cambra.toml model --corner tt`` on the working tree of the model's commit, extracted
+column), at the sense trip of 0.535 V that the model bench measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt (ns)
+   * - CLK to RPH
+     - 0.238
+   * - RPH to RWL15 at half VDD
+     - 0.196
+   * - RWL15 to RBL at the sense trip
+     - 0.565
+   * - RBL at the trip to SO at half VDD
+     - 0.502
+   * - SO to DO (column mux)
+     - 0.087
+   * - DO to Q (output latch into a kit flop and 10 fF)
+     - 0.298
+   * - CLK to Q
+     - 1.886
+
+The bitline and the sense stage together take 57% of the access. Both follow the read bitline's
+charge, which with every other cell of the column storing 1 is 37.9 fF over the swing to the
+trip (``doc/model.rst``). The model bench prints the same stages at every corner from its read
+path run; at ss they are in ``doc/model.rst``, Results.
+
 Block figures
 -------------
 

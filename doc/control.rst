@@ -414,3 +414,142 @@ supplies. ``scripts/spice_supplies.tcl`` reorders the pins into the kit's SPICE
 order, appends VDD and VSS, turns bus bits such as ``AL.0`` into ``AL1`` by the
 declared range, and fails on an unknown cell, a pin mismatch, a non-cell
 element or a net tied to a supply. Yosys counts 66 cells.
+
+Logic bench and reset test
+--------------------------
+
+``benches/logic_bench.tcl`` (the command bench ``logic_bench``) runs two Icarus testbenches
+around the real-number model (``doc/model.rst``), once with the RTL control and once with the
+synthesised netlist ``build/ctrl/cambra_ctrl.v`` and the kit's cell models, and sums their
+counts. The stage figures that it gives the model are its own stimulus, a read access of 3.0 ns
+inside the 10 ns high phase of a 50 MHz clock, not measured ones.
+
+``model/tb_logic.sv`` checks Q against a reference memory at every rising edge once the first
+read has been made, so a write or an idle cycle that disturbs the held word is a failure too.
+Its sequence, with every input moving 0.1 ns after the rising edge:
+
+- every word written and read back with distinct data in ascending order, then with the inverse
+  in descending order;
+- for each row, read after write and write after read on the same word and on its interleaved
+  neighbour (A0 toggled);
+- retention with CLK stopped low (VDDA from 1.2 to 0.8 V and back), then every word read;
+- 10,000 seeded random cycles (seed 7).
+
+It also fails when a latch output (AL, DL, DLB, SEL, SELB) moves, or PCH_B falls, while CLK or
+RWLR is high, the order of design review DR1 in the model's event terms.
+
+``model/tb_reset.sv`` starts every net at X, steps the supplies to 1.2 V, applies one low clock
+phase with defined inputs, then a write and a read. It counts the control outputs (WPH, RPH,
+PCH_B, WEN0, WEN1, SEL, SELB, AL, DL, DLB) still unknown after the low phase and the Q bits still
+unknown after the read (``logic_bench.unknown_outputs``).
+
+Both counts were 0 on the RTL and on the gate-level control, with 5,156 reads and 10,320 checks
+of Q in each. One run costs about 1 CPU second. The planted fault ``q_latch_on_clock`` opens the
+output latches with CLK instead of RPH, so Q follows the precharged mux outputs in a write
+cycle, and gives 10,326 failures with the netlist rebuilt. Slips tried on scratch copies while
+the bench was written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Failures (RTL)
+   * - WEN0 and WEN1 swapped
+     - 10,227
+   * - WEN1 with the parity of WEN0
+     - 5,001
+   * - A0, the row address, WE or D not latched
+     - 6,530, 6,135, 9,508 and 10,283
+   * - RWLR left out of LE
+     - 28,194 (order check only)
+   * - WPH and RPH swapped
+     - 10,303
+   * - DL and DLB, or SEL and SELB, swapped
+     - 10,320 and 10,227
+   * - PCH_B inverted
+     - 10,352 (order check only)
+   * - output latch opened by WPH
+     - 10,316
+   * - hold delay cells removed
+     - 0, a miss: the control has no delay in Icarus, so hold is left to the transistor benches
+       and to the flow's timing
+
+Place and route
+---------------
+
+``scripts/flow_ctrl.tcl`` (``make flow``, and the command bench ``logic_flow``) runs the kit's
+stock OpenROAD flow on the control with ``flow/config.mk``, into ``build/flow`` or the run
+folder. The flow starts from the netlist that the transistor benches simulate
+(``build/ctrl/cambra_ctrl.v``), because its own synthesis maps the unnamed clock-path gates to
+other cells and sizes. A hook before the floorplan connects the supplies and then marks every
+cell, and every net that CLK and RWLR reach before a latch, as dont_touch. The clock tree step
+is replaced by a no-op and the ports get no buffers. The path from CLK and RWLR to the latch
+gates, the phases and PCH_B therefore stays the one whose order the transistor benches prove
+(design review R5.1).
+
+The script then times the routed block in OpenROAD one corner at a time, at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, with the flow's parasitics and a 5% derate
+(``set_timing_derate -early 0.95 -late 1.05`` in the SDC). OpenSTA borrows time at a
+transparent latch and then reports zero setup slack at its D pin, so setup is taken where a
+path ends at a port or at a latch's closing edge, and the time borrowed is printed apart. The
+script also compares every cell on the clock paths with the simulated netlist (name, type and
+connections) and prints how many were added or removed, and counts unconstrained endpoints.
+
+The SDC (``flow/cambra_ctrl.sdc``) describes the control's surroundings:
+
+- CLK runs at 50 MHz, high in the access phase.
+- A, WE and D change 0.1 ns after CLK rises, as a flip-flop in the SoC launches them.
+- RWLR follows each CLK edge by 0.3 ns (ff) to 0.9 ns (ss). The timer opens the input latches
+  when CLK falls, earlier than RWLR does, so the order of RWLR and LE is left to the transistor
+  benches.
+- DO settles about 3 ns after CLK rises and holds until the precharge, at least 0.5 ns after
+  CLK falls.
+- Every output drives a kit flop and 10 fF, and that flop's setup and hold are the output
+  delays.
+
+Run through ``signoff sim signoff/cambra.toml logic_flow`` on the working tree that became the
+commit with the model (one run, 59 s of wall time and 68 CPU seconds with two flow threads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - setup slack at ports and closing edges (ns)
+     - 7.073
+     - 7.033
+   * - hold slack (ns)
+     - 0.090
+     - 0.060
+   * - time borrowed at the output latches (ns)
+     - 2.656
+     - 2.857
+   * - routed violations
+     - 0
+     -
+   * - unconstrained endpoints
+     - 0
+     -
+   * - clock-path cells added or removed
+     - 0 and 0
+     -
+
+The worst setup is at the closing edge of the output latches, and the worst hold is PCH_B
+against the output flop's hold at fast. The input latches' hold, from the delay cells, is
+0.09 ns at both corners.
+
+Known limits of the flow run:
+
+- ``u_le_buf`` drives 14 latch gates, over the Liberty fanout limit of 8. The timer reports it,
+  and the flow leaves it because the cells are locked.
+- Every output carries 11.5 fF in the SDC, far below PCH_B (about 100 fF) and RPH (about
+  33 fF), so the timer's phase delays are optimistic. The transistor benches carry the real
+  loads.
+- One RC set, the platform's, serves both corners.
+- KLayout's DRC and LVS were not run on the flow's GDS.
+
+The planted case ``clock_tree_allowed`` (``tests/faults/clock_tree_allowed.patch``) lets the
+flow synthesise the RTL itself, buffer the ports and build its own clock tree without the lock.
+On a scratch copy it routed with no violation and positive slack, and the script counted 29
+cells added and 12 removed on the clock paths, so the row logic_clock_path_added fails.

@@ -37,25 +37,27 @@ slow and skewed processes.
    Row decoder, decoder
    Control with decoder, ctrl
 
-Each run is one ``signoff sim signoff/cambra.toml BENCH --corner C --at temp=T --at vdd=V -j 1
---out build/crossings/runs/BENCH/POINT``, two at once, so no more than two ngspice processes run
-at a time.
+The points and benches are two short tables at the top of ``scripts/crossings.tcl``. Each line
+of the points table is one ``signoff sim`` call for each bench, and signoff crosses the lists on
+it. For example, ``signoff sim signoff/cambra.toml column_rw --corner sf,fs --at temp=0,85 --at
+vdd=1.08,1.32 -j 2 --out build/crossings/runs/column_rw/sf_fs`` runs the eight sf and fs points
+of column_rw. The calls run one after another, and ``-j 2`` keeps signoff to two ngspice
+processes at a time.
 
 Judging a run
 -------------
 
-The script reads the figures that signoff prints for each run. A run is a failure when signoff
-sim exits non-zero (an ngspice error, a failed measure, a bench that quits), when a figure misses
-a specification row that applies at the point, or when a figure misses one of the checks below.
-A failed run keeps the figures it printed before it stopped, and its line carries signoff's
-message, every line that the bench printed as ERROR or under its own name, and any
-timestep stop of the simulator.
+Signoff prints one line for each point, with the figures to five significant digits or the
+reason the run failed (an ngspice error, a failed measure, a bench that quits), and one line for
+each row that it judged. The script keeps these lines as they are. A run fails when signoff
+reports it as failed or when a figure misses one of the bench checks below. A call that exits
+non-zero, for example on a missed row, is listed as a failure of its bench.
 
-A specification row applies where the point's process is one of the row's corners and the point
-has each value that the row's ``at`` fixes. So hold_snm (60 mV) applies at every point, while
-half_select_snm (60 mV) and write_margin (100 mV) apply only at 1.08 V, and their 1.32 V figures
-are printed without a verdict. The rows judge the mean minus 3 sigma of 30 mismatch samples. Here
-the nominal figure is held to the row's limit, which is a weaker test than the row.
+The bit-cell rows judge the mean minus 3 sigma of 30 mismatch samples (hold_snm at every supply,
+half_select_snm and write_margin at 1.08 V). The bit-cell benches run nominal with ``--samples
+0``, which leaves those rows out, so their figures are printed without a verdict. Without
+``--samples 0`` signoff would run the samples and print its row verdicts at each point, at about
+30 times the cost of those benches.
 
 .. csv-table::
    :header: Bench, Check, Reason
@@ -67,8 +69,9 @@ the nominal figure is held to the row's limit, which is a weaker test than the r
    ctrl, le_margin_ns above two_gates_ns, "Latches reopen only two gate delays after the last wordline falls (design review DR1)"
    ctrl, hold_margin_ns above 0, The latch gates close before the next inputs arrive
 
-column_sense prints the trip of four candidate sense inverters and has no check. The read port
-uses the 0.60 um NMOS (``trip_n060_ratio``).
+column_sense prints the trip of four candidate sense inverters, each with a single 0.30 um PMOS,
+and has no check. The read port uses a 0.30 um sense NMOS under a stack of two 0.30 um PMOS,
+which matches none of the candidates, so its own trip is column_rw's ``sense_trip_v``.
 
 Passives against transistors
 ----------------------------
@@ -78,9 +81,9 @@ cap_cmim and the taps). The script lists these from the PDK's model files and se
 netlist and deck of every run for an instance of one. None is found on the current tree, because
 every block is built from MOS devices and the wire loads are plain capacitors, so the res and cap corners
 cannot move a figure. One pair of runs shows it: column_rw at ss, 0 C, 1.08 V with res and cap
-wcs (the ss corner) and again with res and cap bcs, from an extra corner that the script writes
-to ``build/crossings/passives.toml``. When a bench's netlists hold a kit passive, the script runs
-that bench at ss with bcs and at ff with wcs instead.
+wcs (the ss corner) and again with res and cap bcs, from an extra corner that the script copies
+from the ss corner into ``build/crossings/passives.toml``. A bench whose netlists hold a kit
+passive is named in the tables and gets the same pair of runs.
 
 Running
 -------
@@ -88,13 +91,20 @@ Running
 ``make crossings`` builds the control netlist and runs ``tclsh scripts/crossings.tcl``. The
 script empties ``build/crossings`` first and writes there:
 
-- ``crossings.csv``, one line a run with every figure, the checks, the verdict, the failure text,
-  its CPU seconds and its out folder
-- ``crossings.rst``, the same results as the tables below
-- ``runs/BENCH/POINT/``, the out folder of each run, with its deck and log
-- ``logs/BENCH.POINT.log``, what signoff sim printed
+- ``crossings.csv``, one line a run with its figures, verdict and failure text
+- ``crossings.rst``, the same results as the tables below, with the CPU seconds of each bench
+- ``runs/BENCH/CORNERS/``, the out folder of each call, with the deck and log of each point
+- ``logs/BENCH.CORNERS.log``, what signoff sim printed
 
-It exits 1 when any run fails, after the tables are written.
+It exits 1 when any run or call fails, after the tables are written. Three variables change a
+run:
+
+.. csv-table::
+   :header: Variable, Default, Effect
+
+   CROSSINGS_JOBS, 2, ngspice processes at once (``-j``)
+   CROSSINGS_BENCHES, every bench, the benches to run (a list of names)
+   CROSSINGS_OUT, build/crossings, the output folder
 
 Results
 -------
@@ -118,7 +128,7 @@ The least favourable point of each bench, from the same run:
    column_stack, stack_margin_v, 0.428 V, "fs, 85 C, 1.08 V"
    column_keeper, keeper_margin_v, 0.555 V, "sf, 0 C, 1.08 V"
    column_couple, couple_margin_v, 0.371 V, "sf, 0 C, 1.08 V"
-   column_sense, trip_n060_ratio, 0.416 to 0.498 of VDD, "fs, 85 C, 1.32 V to sf, 0 C, 1.08 V"
+   column_rw, sense_trip_v, 0.412 to 0.496 of VDD, "fs, 85 C, 1.32 V to sf, 0 C, 1.08 V"
    column_mux, mux_delay_ps, 221 ps, "ss, 0 C, 1.08 V"
    decoder, wwl_delay_fall_ns, 0.331 ns, "ss, 0 C, 1.08 V"
    decoder, standby_na, 293 nA, "ff, 85 C, 1.08 V"
@@ -134,7 +144,7 @@ Some notes on the figures:
   the thick-oxide pass gate and write enable are slow at low supply. The write phase is about
   4.5 ns.
 - The sense trip of the read port stays at or below 0.5 VDD at every point, as its size intends,
-  and falls to 0.416 VDD at fs, 85 C, 1.32 V. column_couple keeps at least 0.371 V to the trip.
+  and falls to 0.412 VDD at fs, 85 C, 1.32 V (column_rw's ``sense_trip_v``). column_couple keeps at least 0.371 V to the trip.
 - The control's latch-enable margin exceeds two gate delays by at least 0.066 ns, at sf, 85 C,
   1.32 V. An earlier run of the same script on commit db009d2, with the replica loaded like the
   write wordline, gave only 0.005 ns there, which led to the replica carrying the heavier read

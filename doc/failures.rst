@@ -194,3 +194,23 @@ Column layout
   ``signoff/pending`` (node vdd, a step of 2.5e-21 s), which small changes of the circuit move,
   and it was not probed further. The timing bench now runs at the converged reference setting (gear, reltol=1e-4, trtol=1, 50 ps
   maximum step), which the earlier comparison in ``doc/simulation.rst`` had already run at ss.
+
+Model and logic
+---------------
+
+- **The first model missed the transistors by 17% at tt.** Its column block runs had every other
+  cell storing 0, while the read access bench keeps 1 in every unselected cell. A cell storing 1
+  turns on its read driver, which joins the stack's mid node to the read bitline, so the bitline
+  charge was 26.0 fF instead of 37.9 fF, and the read path gave 1.640 ns against the macro's
+  1.886 ns. A read path with all 16 extracted columns gave 1.638 ns, which ruled out the wordline
+  load. The block runs now store 1 in every other cell.
+- **A power-up ramp lost the model's defined start.** Ramping VDDA from zero passed below the hold
+  limit, which spoils every word, so an unwritten word read as unknown. Once VDDA is back above
+  the limit the model now settles every word to zero, as a real cell settles to one state.
+- **Icarus's $isunknown returned 1 on a concatenation of known bits.** The model's write check
+  spoiled every word on the first write. The model tests the XOR reduction for x instead.
+- **The stock clock tree step crashed or rebuilt the clock path.** With the ports left unbuffered,
+  TritonCTS stopped with signal 11 while separating the sinks of CLK. With buffered ports and the
+  flow's own synthesis it built a tree, and the routed control had 29 cells on its clock paths
+  that the simulated netlist lacks. The flow now replaces the tree step with a no-op, since the
+  clock path is built by hand and its order is proven on the transistors.

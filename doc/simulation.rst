@@ -20,6 +20,29 @@ The timing bench (``read_access``) keeps kit buffers on the inputs and a kit flo
 each Q, all on the bench supply. Its unselected cells store 1 at the start, the slow case for a
 read of 1.
 
+Start state
+-----------
+
+The macro is delivered with its start state, ``cells/cambra_start.ic``, which
+``scripts/gen_macro.tcl`` writes beside the netlist. Its ``.ic`` lines put every cell of an
+instance named ``XDUT`` at Q = 0 and QB = VDD, so every word reads 0x00 until it is written. The
+values are written as ``0`` and ``{vdd}``, so one file serves every corner and supply. A testbench
+includes it after the macro instance::
+
+    XDUT CLK A0 A1 A2 A3 A4 WE D0 ... D7 Q0 ... Q7 vdd vdda 0 cambra
+    .include cells/cambra_start.ic
+
+For another instance name, the prefix ``xdut.`` of every node is replaced. Without a start state
+the operating point leaves the 256 symmetric cells at their metastable point (Q = QB, about half
+of VDD), and a short sequence of writes and reads from there stopped ngspice with 'Timestep too
+small' at three of eleven points, even at trtol=2 (design review R5.4). A real cell powers up in
+one state or the other, so a defined start loses nothing. Functional simulations of the macro
+should use the same transient setting as the bit-counting benches below.
+
+``typical_short`` and ``random_sequence`` start from this file. The other whole-macro benches keep
+start states of their own: each cell starts opposite to the first data written to it, so that the
+first write flips it, and a cell never written stores 1, the slow case for a read of 1.
+
 Transient settings
 ------------------
 
@@ -29,7 +52,7 @@ Transient settings
    * - Benches
      - Options
      - Reason
-   * - readwrite, checkerboard, supply_current
+   * - readwrite, checkerboard, supply_current, typical_short, random_sequence
      - ``.option klu trtol=2``
      - They count bits sampled 1 ns before the next rising edge and print no timing. At the
        default trtol of 7 the checkerboard at ss and sf, 1.08 V stopped with 'Timestep too
@@ -202,3 +225,114 @@ in the whole CI run are in the README. Ten checkerboard points at the committed 
 the tt figure, come to about 250 CPU minutes run alone, more than two cores give in the 120
 minutes of a CI run, so the whole ``.ci/run`` fits its limit only on a machine with more cores
 than that; on this machine's eight cores it took 3,507 s on commit e713215.
+
+Short typical bench
+-------------------
+
+``make typical`` runs ``benches/typical_short.sp`` at tt from the delivered start state. It writes
+words 0 and 1 (row 0) and 30 and 31 (row 15), so both columns of a pair in two rows, with the data
+of the readwrite bench, reads them back at a 10 ns clock and prints a table of address, written
+word and read word. Run by ``make typical`` on commit 6faffb3 with this bench added, with one
+random-sequence point and other jobs sharing the 8-core machine, it read its 32 bits without error
+in 261.7 CPU s and 265 s of wall time. The write and read of all 32 words (``readwrite``) stays in
+``make test``.
+
+Random sequence
+---------------
+
+``benches/random_sequence.sp`` writes and reads the macro at 50 MHz (a 20 ns clock) for 25 cycles
+from the delivered start state, at the bit-counting setting. ``scripts/gen_benches.tcl`` draws the
+sequence from a 32-bit linear congruential generator with seed 1 and types it into the deck. Each
+read ends a block drawn from three kinds:
+
+- a write and a read of the same word;
+- a write of the interleaved word (A0 toggled) and a read of the word beside it, which the
+  write's wordline half-selects;
+- a stray write and a read of any word that holds the wanted data.
+
+Every read returns the inverse of the read before it, so all eight outputs toggle on every read.
+With seed 1 the sequence holds 13 writes and 12 reads of 0x3c and 0xc3, five of them right after a
+write of the same word and five right after a write of the interleaved word. The deck prints
+``bit_errors`` and ``bits_read``, and ``make random`` runs it at the ten checkerboard points
+outside CI, two runs at once.
+
+Five points were run by ``signoff sim`` with ``-j 1`` from a scratch configuration that adds the
+bench to ``signoff/cambra.toml``, on commit 6faffb3 (extracted column) with this bench and start
+state added, two runs at once beside other jobs on the 8-core machine (run A). The other five were
+run by ``signoff sim signoff/cambra.toml random_sequence`` on commit 8d7fe6d, five runs at once
+beside other jobs (run B). The circuit, the start state and the sequence are the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - bits_read
+     - bit_errors
+     - cpu_s
+     - Run
+   * - tt
+     - 1.08
+     - 96
+     - 0
+     - 495.3
+     - B
+   * - tt
+     - 1.32
+     - 96
+     - 0
+     - 547.5
+     - A
+   * - ss
+     - 1.08
+     - 96
+     - 0
+     - 630.7
+     - A
+   * - ss
+     - 1.32
+     - 96
+     - 0
+     - 520.3
+     - B
+   * - ff
+     - 1.08
+     - 96
+     - 0
+     - 428.1
+     - B
+   * - ff
+     - 1.32
+     - 96
+     - 0
+     - 437.4
+     - B
+   * - sf
+     - 1.08
+     - 96
+     - 0
+     - 583.8
+     - A
+   * - sf
+     - 1.32
+     - 96
+     - 0
+     - 555.3
+     - A
+   * - fs
+     - 1.08
+     - 96
+     - 0
+     - 463.0
+     - B
+   * - fs
+     - 1.32
+     - 96
+     - 0
+     - 570.9
+     - A
+
+Every point read all 96 bits right and none stopped, including tt and sf at 1.32 V and sf at
+1.08 V, where the same kind of sequence from the operating point had stopped. A point costs 430
+to 630 CPU s, about 17 to 25 s a cycle, and the ten points about 87 CPU minutes. Since nothing
+stopped, no other transient setting was tried.

@@ -1,0 +1,217 @@
+Real-number model
+=================
+
+The model (``model/cambra.sv``) is the module ``cambra`` with the macro's ports, CLK, A, WE, D
+and Q as logic and VDD and VDDA as ``real``. It contains the control logic as written
+(``rtl/cambra_ctrl.sv``, with the kit's cell models for the hand-placed buffers) and an array
+of 32 words whose read access and retention current are sums of stages measured on the
+transistors at the corner in question. The control's own timing is left out of the event order,
+since its cells have no delay in Icarus. The read access is added to the data path instead, so
+Q moves at the time the stages give.
+
+Read access
+-----------
+
+The access runs from CLK rising at half VDD to the last move of Q, through six stages:
+
+::
+
+    t_access = t_clock + t_wordline + C_RBL * (VDD - V_trip) / I_read + t_sense + t_mux + t_latch
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Stage
+     - Block run
+   * - t_clock
+     - CLK to RPH, control and its clock buffers
+     - read path
+   * - t_wordline
+     - RPH to the far read wordline (row 15) at half VDD
+     - read path
+   * - C_RBL
+     - read bitline charge over the swing from VDD to the trip, divided by the swing
+     - column loads
+   * - V_trip
+     - trip of the sense inverter
+     - column loads
+   * - I_read
+     - read stack less keeper, averaged over the swing
+     - column loads
+   * - t_sense
+     - RBL at the trip to SO at half VDD
+     - read path
+   * - t_mux
+     - SO to DO
+     - read path
+   * - t_latch
+     - DO to Q through the open output latch, into a kit flop and 10 fF
+     - read path
+
+The bitline term reads the model's VDD port, so the bitline stage follows the supply that a
+testbench applies. The other stages are taken at the corner's supply.
+
+Retention current
+-----------------
+
+The array's retention current is the sum of the cells' paths and the ports, and the periphery
+is given beside it, as in the leakage bench:
+
+::
+
+    I_array = 256 * (I_core + I_WBL + I_WBLB + I_RBL) + 16 * (I_read_port + I_write_port)
+
+Each current comes from a lone cell storing 1 (each bitline on a source of its own), a lone read
+port and write port, and the control, decoder and column mux after one driven write with the
+clock then stopped low, averaged from 500 to 1000 ns at VDDA equal to the retention supply.
+
+Behaviour
+---------
+
+- Every word starts at zero, because a real cell always settles to one state, and Q is unknown
+  until the first read (design review DR3).
+- A write lands when the replica wordline rises during WPH, in the half of the row that WEN0 or
+  WEN1 selects. An unknown row, write enable or data spoils every word.
+- A read puts the stored word on the mux outputs after the stages, and the output latch passes
+  it to Q while RPH is high. Early in the read Q passes through the precharge value (zero) of a
+  bit that reads 1.
+- Below the hold limit of 0.7 V on VDDA, the lowest retention supply that the specification's
+  rows cover, every word is lost. Once VDDA is back each word settles to zero. A rising CLK edge
+  with VDDA below 95% of VDD spoils the array and prints a message.
+
+The model bench
+---------------
+
+``benches/model.tcl`` is the command bench ``model``. It lists the control, decoder, column,
+column mux, bit cell and ports in ``cell``, so each corner's run simulates the extracted column
+and the schematics of the rest through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. At every
+corner it runs:
+
+- ``column_loads``: one extracted column with every cell storing 1, so every read driver joins
+  its stack's mid node to the read bitline (the slow case, as in the read access bench). The
+  read bitline is held by a source that sweeps it from VDD to a quarter of VDD and back in
+  10 ns each way, first with the read wordline low and then high. The sense trip is the
+  bitline voltage where SO crosses half VDD, averaged over both directions. The charge on the
+  way down less the charge on the way up, between VDD and the trip, is twice the bitline's
+  charge over the swing, and with the wordline high their sum is twice the stack's net charge.
+  Each other port (RWL, WWL, PCH_B, WEN, D, DB) is charged once from its own source, which
+  gives its load per column.
+- ``read_path``: the control, the decoder, the two extracted columns of bit 0 and all eight
+  muxes, with the other 14 columns' port loads as capacitors from the run above and the
+  macro's control wire estimate. Two reads of row 15, column 1 storing 0 and then column 0
+  storing 1, at the read access bench's transient setting. The stages are measured on the
+  second read.
+- ``retention``: the lone cell, ports and periphery above.
+- The model in Icarus (``model/tb_access.sv``), which writes and reads words 30 and 31 with a
+  5 ns high phase, as the transistor bench does, and prints the access from CLK to the last
+  move of Q.
+- The transistor read access: ``benches/read_access.sp`` with its includes pointed at the same
+  netlists.
+
+It prints ``access_error_pct``, the model's and the transistors' access, the read path's own
+CLK-to-Q figure and every stage, and the model's array and periphery current. Nothing is carried
+between runs or corners. The row model_access holds the error to 15% at tt.
+
+Results
+-------
+
+The model bench was run by ``signoff sim signoff/cambra.toml model`` at every corner, at tt also
+at 1.08 and 1.32 V and at ss at both temperature ends, on commit 8d7fe6d (extracted column,
+decoder, mux and control on their schematics). The table is ``doc/data/access.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - Error (%)
+     - Read path run (ns)
+   * - tt, 27 C, 1.08 V
+     - 2.454
+     - 2.552
+     - 3.99
+     - 2.454
+   * - tt, 27 C, 1.2 V (the row)
+     - 1.886
+     - 1.919
+     - 1.74
+     - 1.889
+   * - tt, 27 C, 1.32 V
+     - 1.536
+     - 1.528
+     - 0.52
+     - 1.541
+   * - ss, 0 C, 1.08 V
+     - 3.229
+     - 3.244
+     - 0.45
+     - 3.225
+   * - ss, 85 C, 1.08 V
+     - 3.354
+     - 3.427
+     - 2.19
+     - 3.349
+   * - ff, 85 C, 1.32 V
+     - 1.336
+     - 1.291
+     - 3.36
+     - 1.339
+   * - sf, 0 C, 1.08 V
+     - 2.411
+     - 2.419
+     - 0.34
+     - 2.409
+   * - fs, 85 C, 1.08 V
+     - 2.547
+     - 2.480
+     - 2.62
+     - 2.546
+
+The row model_access (at most 15% at tt) reads 1.74%, and every point is within the goal of 5%.
+The read path run lands within 6 ps of the whole macro at every point, so nearly all of the
+error is the bitline equation's. The model reads 0.01 to 0.10 ns long at tt (1.08 and 1.2 V), ss
+and sf, and 0.01 to 0.07 ns short at tt (1.32 V), ff and fs. The cause of the sign change was not
+traced.
+
+.. list-table:: Stages at ss, 85 C, 1.08 V (read path run)
+   :header-rows: 1
+
+   * - Stage
+     - ns
+   * - CLK to RPH
+     - 0.375
+   * - RPH to RWL15
+     - 0.340
+   * - RWL15 to RBL at the trip (transistors)
+     - 0.922
+   * - The same by the equation: 33.74 fF times 0.597 V over 20.15 uA
+     - 1.000
+   * - RBL at the trip to SO
+     - 1.037
+   * - SO to DO
+     - 0.174
+   * - DO to Q
+     - 0.501
+
+The model's retention current at ff, 85 C is 18.12 nA for the array (the leakage bench gives
+17.92 nA on the whole array) and 1,033.1 nA for the periphery (1,034.3 nA). At ss, 0 C the
+periphery's probe reads -0.15 nA, below the simulator's current tolerance, so that figure means
+only that the periphery draws almost nothing there.
+
+The bench costs about 100 CPU seconds for its block runs and Icarus alone, and the transistor
+read access beside it 802 to 846 CPU seconds at tt with eight runs sharing the cores, about
+15 CPU minutes a point in all.
+
+Measured on the way
+-------------------
+
+The first cut took the column's block runs with every other cell storing 0 and agreed with the
+transistors to 17%. At tt the read path gave 1.640 ns against 1.886 ns for the macro, with the
+bitline stage 0.467 against 0.565 ns and the sense stage 0.347 against 0.502 ns. A read path with
+all 16 extracted columns gave the same 1.638 ns, so the wordline load was not the cause. The read
+access bench keeps 1 in every unselected cell, and a cell storing 1 turns on its read driver,
+which joins the stack's mid node to the bitline. With the same background in the block runs the
+bitline charge rose from 26.0 to 37.9 fF and the read path gave 1.889 ns
+(``doc/failures.rst``).

@@ -14,6 +14,12 @@ kit's ordinary logic rules, and every macro bench simulates its extraction (`doc
 cell is 4.90 by 5.10 um (24.99 um2), the column 4.90 by 90.29 um (442.42 um2), and an array of 16
 columns about 78.4 by 90.3 um before the decoder, column mux and control.
 
+The datasheet is `doc/datasheet.rst`. The macro's real-number SystemVerilog model
+(`model/cambra.sv`, `doc/model.rst`) contains the control logic as written and sums its read
+access and retention current from block runs at the corner, and agrees with the transistors'
+read access within 4% at every corner. The control is placed and routed by the kit's stock
+OpenROAD flow with its hand-built clock path kept (`doc/control.rst`).
+
 ![Bit cell layout](doc/layout_cell.png)
 
 ```
@@ -58,36 +64,49 @@ the rising edge and may change 0.1 ns after it. The SPICE subcircuit is `cambra`
 
 Every figure in the extracted column below comes from one run of `.ci/run` (the build, the tool
 tests, the kit-rule measurement on the drawn column, then `signoff run` on `signoff/cambra.toml`
-and `signoff/column.toml`) on a clean clone of commit 9c1adb2 with an empty HOME, on 2026-12-26.
-The macro's configuration ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and
-the column's ended SIGNOFF PASS. Since the column is drawn, every whole-macro bench simulates its
-capacitance-only extraction, with the decoder, the column mux and the control on the schematic.
-The bit-cell rows (SNM and write margin) simulate the cell's schematic, as the specification sets
-them, so they did not move. The schematic column gives the same rows from the last run before
-the column was drawn (commit 5b0ce85, with estimated wire loads). The real-number model is not
-built, so no figure comes from the model. The SNM rows give mean minus 3 sigma of 30 mismatch
-samples at each of the five corners, at the worst corner as signoff judged it, and in brackets
-the tt value.
+and `signoff/column.toml`) on a clean clone of commit 9c1adb2 with an empty HOME, on 2026-12-26,
+except the rows that did not exist then (model_access and the logic rows), which come from
+`signoff sim` on commit 8d7fe6d. The circuits and the existing benches are unchanged between the
+two commits. The macro's configuration ended SIGNOFF OPEN, with only the rows of
+`signoff/pending` failing, and the column's ended SIGNOFF PASS. Since the column is drawn, every
+whole-macro bench simulates its capacitance-only extraction, with the decoder, the column mux and
+the control on the schematic. The bit-cell rows (SNM and write margin) simulate the cell's
+schematic, as the specification sets them. The schematic column gives the same rows from the last
+run before the column was drawn (commit 5b0ce85, with estimated wire loads). The model column
+gives the real-number model's figure at the row's corner from `signoff sim signoff/cambra.toml
+model` on commit 8d7fe6d (`doc/model.rst`); the model covers the read access and the retention
+current, and not the margins or the bit counts. The SNM rows give mean minus 3 sigma of 30
+mismatch samples at each of the five corners, at the worst corner as signoff judged it, and in
+brackets the tt value.
 
-| Row | Limit | Schematic column (5b0ce85) | Extracted column (9c1adb2) | Met |
-|---|---|---|---|---|
-| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | same, cell schematic | met |
-| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | same, cell schematic | met |
-| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | same, cell schematic | met |
-| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | 3.229 ns at 0 C, 3.354 ns at 85 C | met |
-| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | 0.060 ns at ff | 0.111 ns at ff (0.222 ns against two gate delays of 0.111 ns; tt 0.198) | met |
-| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | 0 at all ten points | met |
-| checkerboard_bits | at least 512 | 512 at all ten points | 512 at all ten points | met |
-| retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA | 17.92 nA (VDD 13.20, VDDA 4.72; periphery 1034.3 nA, printed apart) | met |
-| supply_current, tt, 50 MHz | at most 120 uA | 70.38 uA (VDD 63.33, VDDA 7.05) | 84.50 uA (VDD 68.27, VDDA 16.23) | met |
-| function_typical, tt | 0 bit errors | 0 | 0 | met |
-| function_typical_bits, tt | at least 64 | 512 | 512 | met |
-| function_typical_all_words (own row), tt | at least 512 | 512 | 512 | met |
-| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | same, cell schematic | met |
-| read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | 3.354 ns at ss, 85 C | met |
-| column_function, column_function_bits (column configuration) | 0 errors, at least 32 bits | not drawn | 0 errors in 32 bits at every corner | met |
-| model_access | at most 15 % | no figure: the model is not built | no figure | pending |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | as specified | no figure: the logic bench and the flow script are not built | no figure | pending |
+| Row | Limit | Schematic column (5b0ce85) | Extracted column (9c1adb2) | Model (8d7fe6d) | Met |
+|---|---|---|---|---|---|
+| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | same, cell schematic | not modelled | met |
+| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | same, cell schematic | not modelled | met |
+| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | same, cell schematic | not modelled | met |
+| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | 3.229 ns at 0 C, 3.354 ns at 85 C | 3.244 ns at 0 C, 3.427 ns at 85 C | met |
+| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | 0.060 ns at ff | 0.111 ns at ff (0.222 ns against two gate delays of 0.111 ns; tt 0.198) | not modelled | met |
+| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | 0 at all ten points | not modelled | met |
+| checkerboard_bits | at least 512 | 512 at all ten points | 512 at all ten points | not modelled | met |
+| retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA | 17.92 nA (VDD 13.20, VDDA 4.72; periphery 1034.3 nA, printed apart) | 18.12 nA (periphery 1033.1 nA) | met |
+| supply_current, tt, 50 MHz | at most 120 uA | 70.38 uA (VDD 63.33, VDDA 7.05) | 84.50 uA (VDD 68.27, VDDA 16.23) | not modelled | met |
+| function_typical, tt | 0 bit errors | 0 | 0 | not modelled | met |
+| function_typical_bits, tt | at least 64 | 512 | 512 | not modelled | met |
+| function_typical_all_words (own row), tt | at least 512 | 512 | 512 | not modelled | met |
+| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | same, cell schematic | not modelled | met |
+| read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | 3.354 ns at ss, 85 C | 3.427 ns at ss, 85 C | met |
+| column_function, column_function_bits (column configuration) | 0 errors, at least 32 bits | not drawn | 0 errors in 32 bits at every corner | not modelled | met |
+| model_access, tt | at most 15 % | no model | 1.886 ns (transistors, 8d7fe6d) | 1.919 ns, 1.74 % (every corner within 4 %) | met |
+| logic_bench, tt (Icarus, RTL and gate-level control) | 0 failures | no bench | | 0 failures in 10,320 checks of Q for each control | met |
+| logic_reset, tt (Icarus) | 0 unknown outputs | no bench | | 0 | met |
+| logic_setup_slack (flow, slow and fast with a 5% derate) | at least 0 ns | no flow | 7.033 ns at fast (7.073 at slow), 2.857 ns borrowed at the output latches | | met |
+| logic_hold_slack | at least 0 ns | no flow | 0.060 ns at fast (0.090 at slow) | | met |
+| logic_route_violations | 0 | no flow | 0 | | met |
+| logic_clock_path_added, logic_clock_path_removed, logic_unconstrained (own rows) | 0 each | no flow | 0, 0 and 0 | | met |
+
+The logic rows judge the model's logic and the routed control, so their figures sit in the column
+that fits them: the flow's figures in the extracted column (the routed control) and the logic
+bench's in the model column.
 
 The drawn column passes the kit's DRC deck with no error and matches its schematic in LVS, and
 the planted layout fault (`rbl_contact_missing`) fails LVS. The kit rules that the deck leaves
@@ -114,14 +133,33 @@ minutes of CI.
 
 ## Commands
 
-The main job, a typical-corner write and read back of all 32 words with distinct data:
+The main job, a typical-corner write and read back of four words (words 0, 1, 30 and 31, both
+columns of a pair in two rows), which prints the words written against the words read after
+about 4.5 CPU minutes:
 
     make typical
+
+The write and read of all 32 words (readwrite, 512 bits) runs in `make test`.
+
+A seeded random sequence of 25 writes and reads at 50 MHz from the macro's start state, at the
+ten checkerboard points, outside CI (about 10 CPU minutes a point, results in `build/random` and
+`doc/simulation.rst`):
+
+    make random
+
+To simulate the macro in a bench of your own, instantiate it as XDUT, include its start state
+`cells/cambra_start.ic` (every word starts at 0x00; `scripts/gen_macro.tcl` generates it) and use
+`.option klu trtol=2`, the setting of the bit-counting benches (`doc/simulation.rst`).
 
 The tests that CI runs (the tool tests, the kit rules that the kit's DRC deck leaves out measured on
 the drawn column, then `signoff run` on each configuration in `signoff/`):
 
     make test
+
+The control placed and routed through the kit's stock OpenROAD flow, with its slack at the slow
+and fast corners (`build/flow`):
+
+    make flow
 
 The drawn column (`build/layout/cambra_column.gds`) and the layout plots in `doc/`:
 
@@ -139,8 +177,9 @@ generators.
 
 ## Tools
 
-The project needs ngspice, Yosys, Magic, tclsh with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`
-and `signoff`, the project's sign-off command, which runs KLayout and Netgen for the column's DRC
+The project needs ngspice, Yosys, Magic, Icarus Verilog 13 or later, OpenROAD with its flow
+scripts under `$FLOW_HOME`, tclsh with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT` and
+`signoff`, the project's sign-off command, which runs KLayout and Netgen for the column's DRC
 and LVS. `signoff run` ends with a verdict line, and only
 SIGNOFF PASS on that last line is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints.
@@ -152,9 +191,11 @@ listed in `signoff/pending`, which CI prints.
 | cells/ | One SPICE subcircuit per block. `cambra_column.sp`, `cambra_decoder.sp`, `cambra_array.sp` and `cambra.sp` are generated by the scripts in `scripts/` |
 | layout/ | The Magic script that draws the column |
 | rtl/ | The control logic in SystemVerilog |
+| model/ | The real-number model of the macro and its Icarus testbenches |
+| flow/ | The OpenROAD flow settings, constraints and hooks for the control |
 | benches/ | ngspice benches. The whole-macro benches are generated by `scripts/gen_benches.tcl` |
 | tools/snm/ | The vector-field SNM tool |
-| scripts/ | Generators, the kit-rule measurement (`kit_rules.tcl`) and the layout plots |
+| scripts/ | Generators, the kit-rule measurement (`kit_rules.tcl`), the flow script (`flow_ctrl.tcl`) and the plot scripts |
 | tests/ | Tests of the tools, with their inputs in `tests/cases/`, and the planted faults |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
-| doc/ | Design notes, the design review table and the failure log |
+| doc/ | The datasheet, design notes, the design review table and the failure log, with the data tables of the datasheet's plots in `doc/data/` |
