@@ -219,9 +219,10 @@ Read access by stage
 
 The read of 0xFF from row 15, column 1 in the read access bench at tt, broken down by stage. The
 figures come from one run of ``benches/read_access.sp`` at tt with the stage nodes saved and
-measured on the read at 40 ns (the deck otherwise unchanged, same netlists as ``signoff sim
-signoff/cambra.toml model --corner tt`` on the working tree of the model's commit, extracted
-column), at the sense trip of 0.535 V that the model bench measured.
+measured on the read at 40 ns, the deck otherwise unchanged. It used the netlists that
+``signoff sim signoff/cambra.toml model --corner tt`` wrote for its own run (the extracted column
+and the schematics of commit 8d7fe6d, which are those of 6faffb3), at the sense trip of 0.535 V
+that the model bench measured.
 
 .. list-table::
    :header-rows: 1

@@ -507,8 +507,9 @@ The SDC (``flow/cambra_ctrl.sdc``) describes the control's surroundings:
 - Every output drives a kit flop and 10 fF, and that flop's setup and hold are the output
   delays.
 
-Run through ``signoff sim signoff/cambra.toml logic_flow`` on the working tree that became the
-commit with the model (one run, 59 s of wall time and 68 CPU seconds with two flow threads):
+The whole CI run on commit d423147 gave the figures below, the same as a run of ``signoff sim
+signoff/cambra.toml logic_flow`` on the files of commit 8d7fe6d before it was committed, which
+took 59 s of wall time and 68 CPU seconds with two flow threads:
 
 .. list-table::
    :header-rows: 1

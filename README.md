@@ -64,22 +64,23 @@ the rising edge and may change 0.1 ns after it. The SPICE subcircuit is `cambra`
 
 Every figure in the extracted column below comes from one run of `.ci/run` (the build, the tool
 tests, the kit-rule measurement on the drawn column, then `signoff run` on `signoff/cambra.toml`
-and `signoff/column.toml`) on a clean clone of commit 9c1adb2 with an empty HOME, on 2026-12-26,
-except the rows that did not exist then (model_access and the logic rows), which come from
-`signoff sim` on commit 8d7fe6d. The circuits and the existing benches are unchanged between the
-two commits. The macro's configuration ended SIGNOFF OPEN, with only the rows of
-`signoff/pending` failing, and the column's ended SIGNOFF PASS. Since the column is drawn, every
+and `signoff/column.toml`) on a clean clone of commit d423147 with an empty HOME, on 2026-12-26.
+Both configurations ended SIGNOFF PASS, and the planted faults (`thin_pullup`,
+`wordline_driver_narrow`, `q_latch_on_clock`, `clock_tree_allowed` and, in the column's
+configuration, `rbl_contact_missing`) each failed their row or check. Every row that the run on
+commit 9c1adb2 also judged gave the same figure. Since the column is drawn, every
 whole-macro bench simulates its capacitance-only extraction, with the decoder, the column mux and
 the control on the schematic. The bit-cell rows (SNM and write margin) simulate the cell's
 schematic, as the specification sets them. The schematic column gives the same rows from the last
 run before the column was drawn (commit 5b0ce85, with estimated wire loads). The model column
-gives the real-number model's figure at the row's corner from `signoff sim signoff/cambra.toml
-model` on commit 8d7fe6d (`doc/model.rst`); the model covers the read access and the retention
+gives the real-number model's figure at the row's corner, at tt from the same CI run and at ss
+and ff from `signoff sim signoff/cambra.toml model` on commit 8d7fe6d (`doc/model.rst`); the
+model covers the read access and the retention
 current, and not the margins or the bit counts. The SNM rows give mean minus 3 sigma of 30
 mismatch samples at each of the five corners, at the worst corner as signoff judged it, and in
 brackets the tt value.
 
-| Row | Limit | Schematic column (5b0ce85) | Extracted column (9c1adb2) | Model (8d7fe6d) | Met |
+| Row | Limit | Schematic column (5b0ce85) | Extracted column (d423147) | Model | Met |
 |---|---|---|---|---|---|
 | hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | same, cell schematic | not modelled | met |
 | half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | same, cell schematic | not modelled | met |
@@ -96,7 +97,7 @@ brackets the tt value.
 | hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | same, cell schematic | not modelled | met |
 | read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | 3.354 ns at ss, 85 C | 3.427 ns at ss, 85 C | met |
 | column_function, column_function_bits (column configuration) | 0 errors, at least 32 bits | not drawn | 0 errors in 32 bits at every corner | not modelled | met |
-| model_access, tt | at most 15 % | no model | 1.886 ns (transistors, 8d7fe6d) | 1.919 ns, 1.74 % (every corner within 4 %) | met |
+| model_access, tt | at most 15 % | no model | 1.886 ns (transistors) | 1.919 ns, 1.74 % (every corner within 4 % on 8d7fe6d) | met |
 | logic_bench, tt (Icarus, RTL and gate-level control) | 0 failures | no bench | | 0 failures in 10,320 checks of Q for each control | met |
 | logic_reset, tt (Icarus) | 0 unknown outputs | no bench | | 0 | met |
 | logic_setup_slack (flow, slow and fast with a 5% derate) | at least 0 ns | no flow | 7.033 ns at fast (7.073 at slow), 2.857 ns borrowed at the output latches | | met |
@@ -124,12 +125,12 @@ The periphery's standby current is what a user adds to the array's for the whole
 retention.
 
 Each whole-macro bench printed its CPU time with up to eight runs sharing the cores: a
-checkerboard point 2117.6 to 2320.6 s (trtol=2), readwrite 2548.8 s, read_access 780.1 to 872.2 s (the converged
-reference setting, `doc/simulation.rst`), supply_current 306.7 s. The whole `.ci/run` took 5096 s
-of wall time on the 8-core machine and used 543.2 CPU minutes, over the budget of 60 minutes,
-and a checkerboard point is over its budget of 15 CPU minutes; both stand in `signoff/pending`
-(`checkerboard_cpu`). A 2-core machine would need about 270 minutes, more than the 120
-minutes of CI.
+checkerboard point 1984.2 to 2509.6 s (trtol=2), readwrite 2808.8 s, read_access 743.7 to
+1037.9 s (the converged reference setting, `doc/simulation.rst`), supply_current 318.9 s, and the
+model bench's transistor read access 1016.7 s. The whole `.ci/run` took 6279 s of wall time on
+the 8-core machine and used 615.1 CPU minutes, over the budget of 60 minutes, and a checkerboard
+point is over its budget of 15 CPU minutes; both stand in `signoff/pending` (`checkerboard_cpu`).
+A 2-core machine would need about 310 minutes, more than the 120 minutes of CI.
 
 ## Commands
 
