@@ -80,20 +80,20 @@ test: tool-tests kit-rules signoff
 # Main job: four words in two rows, both columns of a pair, written and read back at the typical
 # corner in a few CPU minutes. The write and read of all 32 words runs in make test.
 SIM_CONFIG ?= signoff/cambra.toml
-typical: ctrl
+typical: ctrl layout
 	signoff sim $(SIM_CONFIG) typical_short --corner tt --out build/typical
 	$(TCLSH) scripts/typical_table.tcl build/typical/spec/typical_short/tt/run.log
 
 # Outside CI: a seeded random sequence of writes and reads from the start state at the ten
 # checkerboard points, two runs at once unless RANDOM_JOBS says more. Results in build/random.
 RANDOM_JOBS ?= 2
-random: ctrl
+random: ctrl layout
 	signoff sim $(SIM_CONFIG) random_sequence --corner tt,ss,ff,sf,fs --at vdd=1.08,1.32 \
 	  -j $(RANDOM_JOBS) --out build/random
 
 # Outside CI: each block's shortest bench at the crossings of the specified supply and
 # temperature ends, two runs at once unless CROSSINGS_JOBS says more. Results in build/crossings.
-crossings: ctrl
+crossings: ctrl layout
 	$(TCLSH) scripts/crossings.tcl
 
 clean:
