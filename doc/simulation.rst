@@ -234,8 +234,8 @@ words 0 and 1 (row 0) and 30 and 31 (row 15), so both columns of a pair in two r
 of the readwrite bench, reads them back at a 10 ns clock and prints a table of address, written
 word and read word. Run by ``make typical`` on commit 6faffb3 with this bench added, with one
 random-sequence point and other jobs sharing the 8-core machine, it read its 32 bits without error
-in 261.7 CPU s and 265 s of wall time. On a fresh clone of commit a20e479 with an empty HOME and
-the machine otherwise idle, ``make typical`` (the control's synthesis, the column's layout and
+in 261.7 CPU s and 265 s of wall time. On a fresh clone of commit a20e479 with the Makefile of
+commit 12e572e, an empty HOME and the machine otherwise idle, ``make typical`` (the control's synthesis, the column's layout and
 the bench) took 268.6 s of wall time and 269.7 CPU s, of which the bench's ngspice run took
 265.2 s, and read its 32 bits without error. The target now builds the layout first, since a
 fresh clone has no GDS for signoff to extract. The write and read of all 32 words
