@@ -71,18 +71,8 @@ foreach path [list [file join $kit sg13g2_stdcell.v] $udp] {
 }
 
 # KIT CELLS
-# Icarus stops on the kit's lone 'ifnone' lines, so the bench compiles a copy without them.
-set channel [open [file join $kit sg13g2_stdcell.v] r]
-set text [read $channel]
-close $channel
-set cells [file join $folder kit_cells.v]
-set channel [open $cells w]
-foreach line [split $text \n] {
-    if {![regexp {^\s*ifnone\s*$} $line]} {
-        puts $channel $line
-    }
-}
-close $channel
+source [file join [file dirname [info script]] kit_verilog.tcl]
+set cells [kit_verilog_copy $kit $folder]
 
 # COMPILE
 # The gate-level control also needs the kit's primitives for its latches.

@@ -351,17 +351,8 @@ if {[dict get $leak precharge_v] > 0.1 * $vdd} {
 
 # MODEL
 # The hold limit is the lowest retention supply that the specification's rows cover (0.7 V).
-set kit_cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
-set copy [file join $folder kit_cells.v]
-set in [open $kit_cells r]
-set out [open $copy w]
-while {[gets $in line] >= 0} {
-    if {[string trim $line] ne "ifnone"} {
-        puts $out $line
-    }
-}
-close $in
-close $out
+source [file join $root benches kit_verilog.tcl]
+set copy [kit_verilog_copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog] $folder]
 
 set plusargs [list +vdd=$vdd +v_hold_min_v=0.7 +c_rbl_ff=[dict get $column c_rbl_ff] \
     +v_trip_v=[dict get $column v_trip_v] +i_read_ua=[dict get $column i_read_ua]]
