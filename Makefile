@@ -10,12 +10,13 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/cambra_column.sp cells/cambra_decoder.sp cells/cambra_array.sp cells/cambra.sp \
-	cells/cambra_start.ic benches/readwrite.sp benches/checkerboard.sp benches/read_access.sp \
-	benches/supply_current.sp benches/leakage.sp benches/typical_short.sp benches/random_sequence.sp
+	cells/cambra_path.sp cells/cambra_start.ic benches/readwrite.sp benches/readwrite_descending.sp \
+	benches/checkerboard.sp benches/read_access.sp benches/read_path.sp benches/supply_current.sp \
+	benches/leakage.sp benches/typical_short.sp benches/random_sequence.sp
 
-.PHONY: all ctrl flow layout plots generated check-generated test tool-tests kit-rules signoff typical random crossings clean
+.PHONY: all ctrl flow layout loads plots generated check-generated test tool-tests kit-rules signoff typical random crossings clean
 
-all: ctrl layout check-generated
+all: ctrl layout loads check-generated
 
 # CONTROL LOGIC
 ctrl: build/ctrl/cambra_ctrl.sp
@@ -30,13 +31,26 @@ flow: ctrl
 	$(TCLSH) scripts/flow_ctrl.tcl
 
 # LAYOUT
-layout: build/layout/cambra_column.gds
+# Every script in layout/ but the shared helpers draws one block; each runs in a folder of its own
+# so that no script deletes or reads another's cells.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
-build/layout/cambra_column.gds: layout/cambra_column.tcl
-	mkdir -p build/layout
-	CAMBRA_LAYOUT_DIR=build/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cambra_column.tcl \
-	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout/$*
+	CAMBRA_LAYOUT_DIR=build/layout/$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  > build/layout/$*/magic.log 2>&1 || { tail -20 build/layout/$*/magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
+
+# Wire loads that benches leaving the array out take from the current extraction of the column
+loads: build/loads/cambra_wires.sp
+
+build/loads/cambra_wires.sp: build/layout/cambra_column.gds scripts/extracted_loads.tcl \
+		scripts/gen_macro.tcl cells/cambra_bitcell.sp
+	signoff extract signoff/column.toml cambra_column
+	$(TCLSH) scripts/extracted_loads.tcl build/extracted/cambra_column.spice $@
 
 # Layout plots for the documents, committed with their generator
 plots: layout
@@ -68,7 +82,7 @@ tool-tests:
 kit-rules: layout
 	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_column.gds
 
-signoff: ctrl layout
+signoff: ctrl layout loads
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -93,7 +107,7 @@ random: ctrl layout
 
 # Outside CI: each block's shortest bench at the crossings of the specified supply and
 # temperature ends, two runs at once unless CROSSINGS_JOBS says more. Results in build/crossings.
-crossings: ctrl layout
+crossings: ctrl layout loads
 	$(TCLSH) scripts/crossings.tcl
 
 clean:

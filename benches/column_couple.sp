@@ -11,6 +11,7 @@ VSS vss 0 0
 * no mid node adds to the victim's bitline and the aggressors discharge fastest.
 .include ../cells/cambra_column.sp
 .include ../cells/cambra_array.sp
+.include ../build/loads/cambra_wires.sp
 XCOLA wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + rwl0 rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off rwl_off
 + rbl_a wbl_a wblb_a pch_b wen d db so_a vdd vdda vss cambra_column

@@ -1,13 +1,14 @@
-column_mux: the column mux between two sense outputs, into a latch input
+column_mux: the column mux between the sense outputs of two drawn columns, into a latch input
 
 * SUPPLIES
 VSUP vdd 0 {vdd}
 VSS vss 0 0
 
-* SENSE OUTPUTS
-* Two read ports with their precharge off turn kit-driven RBL levels into
-* SO0 and SO1, so the mux sees the real sense inverters as its sources.
-VHIGH high vss {vdd}
+* COLUMN PAIR
+* Every wordline is low, the precharge is off and the write bitlines sit at
+* VDDA. Kit buffers drive both read bitlines, so SO0 and SO1 come from the
+* columns' own read ports.
+.include ../cells/cambra_column.sp
 VRBL0 rbl0_src vss PWL(0 {vdd} 5n {vdd} 5.08n 0 15n 0 15.08n {vdd})
 VRBL1 rbl1_src vss PWL(0 0 5n 0 5.08n {vdd} 15n {vdd} 15.08n 0)
 VSEL sel_src vss PWL(0 0 10n 0 10.08n {vdd})
@@ -15,8 +16,25 @@ XBRBL0 rbl0 rbl0_src vdd vss sg13g2_buf_2
 XBRBL1 rbl1 rbl1_src vdd vss sg13g2_buf_2
 XBSEL sel sel_src vdd vss sg13g2_buf_2
 XBSELB selb sel_src vdd vss sg13g2_inv_2
-XRD0 rbl0 high so0 vdd vss cambra_rdport
-XRD1 rbl1 high so1 vdd vss cambra_rdport
+XCOL0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ rbl0 vdd vdd vdd vss vss vdd so0 vdd vdd vss cambra_column
+XCOL1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ rbl1 vdd vdd vdd vss vss vdd so1 vdd vdd vss cambra_column
+
+* Every cell starts storing 0 and not at its metastable point.
+.ic v(xcol0.q0)=0 v(xcol0.qb0)={vdd} v(xcol0.q1)=0 v(xcol0.qb1)={vdd} v(xcol0.q2)=0 v(xcol0.qb2)={vdd}
++ v(xcol0.q3)=0 v(xcol0.qb3)={vdd} v(xcol0.q4)=0 v(xcol0.qb4)={vdd} v(xcol0.q5)=0 v(xcol0.qb5)={vdd}
++ v(xcol0.q6)=0 v(xcol0.qb6)={vdd} v(xcol0.q7)=0 v(xcol0.qb7)={vdd} v(xcol0.q8)=0 v(xcol0.qb8)={vdd}
++ v(xcol0.q9)=0 v(xcol0.qb9)={vdd} v(xcol0.q10)=0 v(xcol0.qb10)={vdd} v(xcol0.q11)=0 v(xcol0.qb11)={vdd}
++ v(xcol0.q12)=0 v(xcol0.qb12)={vdd} v(xcol0.q13)=0 v(xcol0.qb13)={vdd} v(xcol0.q14)=0 v(xcol0.qb14)={vdd}
++ v(xcol0.q15)=0 v(xcol0.qb15)={vdd} v(xcol1.q0)=0 v(xcol1.qb0)={vdd} v(xcol1.q1)=0 v(xcol1.qb1)={vdd}
++ v(xcol1.q2)=0 v(xcol1.qb2)={vdd} v(xcol1.q3)=0 v(xcol1.qb3)={vdd} v(xcol1.q4)=0 v(xcol1.qb4)={vdd}
++ v(xcol1.q5)=0 v(xcol1.qb5)={vdd} v(xcol1.q6)=0 v(xcol1.qb6)={vdd} v(xcol1.q7)=0 v(xcol1.qb7)={vdd}
++ v(xcol1.q8)=0 v(xcol1.qb8)={vdd} v(xcol1.q9)=0 v(xcol1.qb9)={vdd} v(xcol1.q10)=0 v(xcol1.qb10)={vdd}
++ v(xcol1.q11)=0 v(xcol1.qb11)={vdd} v(xcol1.q12)=0 v(xcol1.qb12)={vdd} v(xcol1.q13)=0 v(xcol1.qb13)={vdd}
++ v(xcol1.q14)=0 v(xcol1.qb14)={vdd} v(xcol1.q15)=0 v(xcol1.qb15)={vdd}
 
 * MUX AND LOAD
 XMUX so0 so1 sel selb do vdd vss cambra_colmux
@@ -87,5 +105,6 @@ end
 let delay_ps = delay_max*1e12
 echo "mux_errors = $&errors"
 echo "mux_delay_ps = $&delay_ps"
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

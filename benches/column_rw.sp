@@ -14,40 +14,42 @@ XCOL wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + rbl wbl wblb pch_b wen d db so vdd vdda vss cambra_column
 
 * WORDLINE LOADS
-* The rest of the row beyond this column. The bitlines carry no wire load
-* here, since the column is simulated from its extracted layout.
-CWWL0 wwl0 vss 20f
-CWWL1 wwl1 vss 20f
-CWWL2 wwl2 vss 20f
-CWWL3 wwl3 vss 20f
-CWWL4 wwl4 vss 20f
-CWWL5 wwl5 vss 20f
-CWWL6 wwl6 vss 20f
-CWWL7 wwl7 vss 20f
-CWWL8 wwl8 vss 20f
-CWWL9 wwl9 vss 20f
-CWWL10 wwl10 vss 20f
-CWWL11 wwl11 vss 20f
-CWWL12 wwl12 vss 20f
-CWWL13 wwl13 vss 20f
-CWWL14 wwl14 vss 20f
-CWWL15 wwl15 vss 20f
-CRWL0 rwl0 vss 20f
-CRWL1 rwl1 vss 20f
-CRWL2 rwl2 vss 20f
-CRWL3 rwl3 vss 20f
-CRWL4 rwl4 vss 20f
-CRWL5 rwl5 vss 20f
-CRWL6 rwl6 vss 20f
-CRWL7 rwl7 vss 20f
-CRWL8 rwl8 vss 20f
-CRWL9 rwl9 vss 20f
-CRWL10 rwl10 vss 20f
-CRWL11 rwl11 vss 20f
-CRWL12 rwl12 vss 20f
-CRWL13 rwl13 vss 20f
-CRWL14 rwl14 vss 20f
-CRWL15 rwl15 vss 20f
+* The rest of the row beyond this column, from the current extraction of the
+* column (make loads). The bitlines carry no wire load here, since the column
+* is simulated from its extracted layout.
+.include ../build/loads/cambra_wires.sp
+XLW0 wwl0 vss cambra_wwl_rest
+XLW1 wwl1 vss cambra_wwl_rest
+XLW2 wwl2 vss cambra_wwl_rest
+XLW3 wwl3 vss cambra_wwl_rest
+XLW4 wwl4 vss cambra_wwl_rest
+XLW5 wwl5 vss cambra_wwl_rest
+XLW6 wwl6 vss cambra_wwl_rest
+XLW7 wwl7 vss cambra_wwl_rest
+XLW8 wwl8 vss cambra_wwl_rest
+XLW9 wwl9 vss cambra_wwl_rest
+XLW10 wwl10 vss cambra_wwl_rest
+XLW11 wwl11 vss cambra_wwl_rest
+XLW12 wwl12 vss cambra_wwl_rest
+XLW13 wwl13 vss cambra_wwl_rest
+XLW14 wwl14 vss cambra_wwl_rest
+XLW15 wwl15 vss cambra_wwl_rest
+XLR0 rwl0 vss cambra_rwl_rest
+XLR1 rwl1 vss cambra_rwl_rest
+XLR2 rwl2 vss cambra_rwl_rest
+XLR3 rwl3 vss cambra_rwl_rest
+XLR4 rwl4 vss cambra_rwl_rest
+XLR5 rwl5 vss cambra_rwl_rest
+XLR6 rwl6 vss cambra_rwl_rest
+XLR7 rwl7 vss cambra_rwl_rest
+XLR8 rwl8 vss cambra_rwl_rest
+XLR9 rwl9 vss cambra_rwl_rest
+XLR10 rwl10 vss cambra_rwl_rest
+XLR11 rwl11 vss cambra_rwl_rest
+XLR12 rwl12 vss cambra_rwl_rest
+XLR13 rwl13 vss cambra_rwl_rest
+XLR14 rwl14 vss cambra_rwl_rest
+XLR15 rwl15 vss cambra_rwl_rest
 
 * SENSE OUTPUT LOAD
 XLATCH q so vss vdd vss sg13g2_dlhq_1

@@ -75,6 +75,7 @@ XDEC AL1 AL2 AL3 AL4 WPH RPH
 * at about 12 fF/um^2 of thin-oxide gate.
 .include ../cells/cambra.sp
 .include ../cells/cambra_array.sp
+.include ../build/loads/cambra_wires.sp
 XWIRES AL1 AL2 AL3 AL4 WPH RPH SEL SELB RWLR DO0 DO1 DO2 DO3 DO4 DO5 DO6 DO7 PCH_B WEN0 WEN1
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DLB0 DLB1 DLB2 DLB3 DLB4 DLB5 DLB6 DLB7 VSS cambra_wires
 CPCH PCH_B VSS 80f    ; 48 precharge gates, the earlier lump less its wire

@@ -15,17 +15,8 @@ source [file join [file dirname [info script]] write_margin_lib.tcl]
 
 set points_per_segment 500
 
-proc fail {message} {
-    puts stderr "write_margin: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
+set bench write_margin
+source [file join [file dirname [info script]] command.tcl]
 
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -92,3 +83,4 @@ if {[catch {write_margin::measure $points $points_per_segment $vdd} result]} {
 puts [format "write0_mv = %.2f" [expr {1000.0 * [dict get $result write0]}]]
 puts [format "write1_mv = %.2f" [expr {1000.0 * [dict get $result write1]}]]
 puts [format "margin_mv = %.2f" [expr {1000.0 * [dict get $result margin]}]]
+puts "cpu_s = [cpu_seconds]"

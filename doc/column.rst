@@ -38,6 +38,76 @@ Column mux
 
 A transmission gate per input passes SO1 when SEL is high and SO0 when SEL is low.
 
+Mux layout
+~~~~~~~~~~
+
+We draw one mux for each bit (``layout/cambra_colmux.tcl``, written to
+``build/layout/cambra_colmux.gds`` by ``make layout``). It is 9.80 by 2.64 um (25.87 um2), the
+width of a column pair, so the eight muxes make a strip of 78.4 by 2.64 um (207 um2) that joins
+SEL, SELB, VDD and VSS by abutment. From the bottom up it holds the VDD rail, the PMOS strip in
+its n-well, the SEL and SELB rails, the NMOS strip and the VSS rail. All four rails are Metal1
+across the full width. Each strip carries its two devices at the schematic's 0.30/0.13 um between
+SO0, DO and SO1 contacts. The two right-hand gates (SEL on the NMOS strip, SELB on the PMOS strip)
+stand 0.50 um apart, so each passes the other's rail on its way to its own. An n-well tie and a
+substrate tie sit beside the strips.
+
+The mux sits directly under the pair with no gap. Its top edge lies on the lower edge of the
+foot's VSS rail (y = -8.66 um in the column's frame), so the two VSS rails form one. The foot ends
+and the mux begins on the substrate side, with NMOS devices and substrate ties on both sides of
+the shared rail, so neither needs space from the other, and sharing the rail saves a rail and its
+spacing (0.44 um) across the array. The foot's VSS via pads at the column's right edge hang
+0.03 um below its rail into the mux's VSS rail, so the column's bounding box overlaps the mux by
+that much, and the column must be placed by its origin.
+
+SO0 and SO1 are Metal2 pins on the top edge at x = 1.77 and 6.67 um, under the centres of the two
+feet's SO pins. The top level joins each with a Via1 on the foot's SO pin and a straight Metal2
+drop of 1.2 um, which crosses the foot's Metal1 VSS rail and meets no Metal2 of the foot. DO
+leaves on Metal2 at x = 4.90 um on the bottom edge, straight down toward the control. SEL and SELB
+run on Metal1 along the strip. Metal2 in the mux lies only between x = 1.67 and 6.77 um, so the
+top level can drop SEL and SELB to the control on Metal2 at either end of any mux. The mux uses
+no metal above Metal2, so the control's lines to the feet's D, DB and WEN pins can cross the strip
+on Metal3.
+
+``signoff/colmux.toml`` holds the mux to DRC, LVS and the row ``colmux_function``. Its bench
+(``benches/column_mux.sp``) drives the mux from the read ports of two drawn columns, whose read
+bitlines kit buffers drive, into a kit latch input and 5 fF. It checks DO in four 5 ns slots,
+which cover both columns and both levels, and measures the worst rising delay from SO to DO.
+``signoff run signoff/colmux.toml`` on the working tree on top of commit 694ca04 ended SIGNOFF
+PASS with no DRC error and an LVS match, and ``scripts/kit_rules.tcl`` on the same GDS found no
+violation (the farthest N+ point from a substrate tie is 2.76 um, and there is no wide metal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DO errors
+     - SO to DO (ps)
+     - CPU (s)
+   * - tt, 1.20 V, 27 C
+     - 0
+     - 119.4
+     - 7.1
+   * - ss, 1.08 V, 0 C
+     - 0
+     - 240.6
+     - 7.4
+   * - ff, 1.32 V, 85 C
+     - 0
+     - 66.1
+     - 6.8
+   * - sf, 1.08 V, 0 C
+     - 0
+     - 162.0
+     - 6.6
+   * - fs, 1.08 V, 85 C
+     - 0
+     - 156.2
+     - 6.6
+
+The schematic sized the gates for under 0.2 ns at ss. With the columns' own sense stage as the
+driver, the schematic column and mux take 221 ps at ss (``signoff sim signoff/colmux.toml
+column_mux --corner ss --schematic``), and the drawn mux adds about 0.8 fF of wire to DO.
+
 Layout
 ------
 

@@ -194,6 +194,13 @@ Column layout
   ``signoff/pending`` (node vdd, a step of 2.5e-21 s), which small changes of the circuit move,
   and it was not probed further. The timing bench now runs at the converged reference setting (gear, reltol=1e-4, trtol=1, 50 ps
   maximum step), which the earlier comparison in ``doc/simulation.rst`` had already run at ss.
+- **Two columns side by side break M2.b in the foot.** A trial of three muxes under six abutted
+  columns, composed in KLayout and in Magic for the mux layout (not committed), failed the kit's
+  back-end deck at every column edge. The column's right-edge VSS Metal2 track (x 4.65 to 4.85 um)
+  is 0.20 um from the next column's PCH_B Metal2 track and 0.15 um from its via pad, against
+  0.21 um. The single column passes, since the fault needs a neighbour. The array is not drawn
+  yet, so the fix (moving the PCH_B track in the read-port region of the foot) comes with the
+  drawn top, and ``column_abutment`` in ``signoff/pending`` holds it until then.
 
 Model and logic
 ---------------

@@ -2,10 +2,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-proc fail { message } {
-  puts stderr "flow_ctrl: $message"
-  exit 1
-}
+set bench flow_ctrl
+source [file join $root benches command.tcl]
 
 proc figure { name value } {
   if { [string is integer -strict $value] } {
@@ -300,3 +298,4 @@ figure borrow_ns [dict get $worst borrow]
 figure unconstrained_endpoints [dict get $worst unconstrained]
 figure clock_path_cells_added [llength $added]
 figure clock_path_cells_removed [llength $removed]
+puts "cpu_s = [cpu_seconds]"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Types out the whole-macro benches benches/readwrite.sp, checkerboard.sp, read_access.sp,
-# supply_current.sp, typical_short.sp and random_sequence.sp from one harness and an access list
-# for each.
+# Types out the whole-macro benches benches/readwrite.sp, readwrite_descending.sp, checkerboard.sp,
+# read_access.sp, read_path.sp, supply_current.sp, typical_short.sp and random_sequence.sp from one
+# harness and an access list for each.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set bits 8
@@ -38,10 +38,17 @@ proc checkerboard_word {word} {
     expr {((($word >> 1) ^ $word) & 1) ? 0xff : 0x00}
 }
 
+# Every word written with its own data and read back, in each address order. The two orders run
+# as two benches so that neither sets the tail of a whole run.
 proc readwrite_list {} {
     set list {}
     foreach word [ascending] { lappend list [list W $word [distinct_word $word]] }
     foreach word [ascending] { lappend list [list R $word] }
+    return $list
+}
+
+proc readwrite_descending_list {} {
+    set list {}
     foreach word [descending] { lappend list [list W $word [expr {~[distinct_word $word] & 0xff}]] }
     foreach word [descending] { lappend list [list R $word] }
     return $list
@@ -100,59 +107,42 @@ proc draw {bound} {
     expr {(($random_state >> 16) * $bound) >> 16}
 }
 
-# Words that hold the given data.
-proc holding {memoryName data} {
-    upvar $memoryName memory
-    set found {}
-    foreach word [lsort -integer [array names memory]] {
-        if {$memory($word) == $data} { lappend found $word }
-    }
-    return $found
-}
-
-# Every read returns the inverse of the read before it, so all eight outputs toggle on every read.
-# Each block ends in a read, and is drawn from three kinds: a write and a read of the same word; a
-# write of the interleaved word (A0 toggled) and a read of the word beside it; a stray write and a
-# read of any word that holds the wanted data. Where no word holds it, one is written first. Every
-# word starts at the start state's word.
+# Blocks of one word, or of a word and its interleaved neighbour (A0 toggled), each written with
+# random data. A word that still holds unread data is read before it is written again, a block is
+# read back at once or left for later, and the sequence ends by reading every word not yet read,
+# so every write is read back before it is overwritten.
 proc random_sequence_list {} {
-    global random_seed random_cycles random_state start_word words
+    global random_seed random_cycles random_state words
     set random_state $random_seed
-    for {set word 0} {$word < $words} {incr word} { set memory($word) $start_word }
     set list {}
-    set want [draw 256]
-    set same 0
+    set unread {}
+    set at_once 0
     set interleaved 0
     while {[llength $list] < $random_cycles} {
-        set block [expr {$list eq "" ? 0 : [draw 3]}]
-        set found [holding memory $want]
-        if {$block == 2} {
-            set stray [draw $words]
-            set data [draw 256]
-            lappend list [list W $stray $data]
-            set memory($stray) $data
-            set found [holding memory $want]
+        set word [draw $words]
+        set block [expr {[draw 2] ? [list $word [expr {$word ^ 1}]] : [list $word]}]
+        foreach target $block {
+            if {$target in $unread} {
+                lappend list [list R $target]
+                set unread [lsearch -all -inline -not -exact $unread $target]
+            }
         }
-        if {$block == 0 || $found eq ""} {
-            set word [draw $words]
-            lappend list [list W $word $want]
-            set memory($word) $want
-            if {$block != 1} { incr same }
-        } else {
-            set word [lindex $found [draw [llength $found]]]
+        foreach target $block {
+            lappend list [list W $target [draw 256]]
+            lappend unread $target
         }
-        if {$block == 1} {
-            set neighbour [expr {$word ^ 1}]
-            set data [draw 256]
-            lappend list [list W $neighbour $data]
-            set memory($neighbour) $data
-            incr interleaved
+        if {[draw 2]} {
+            foreach target $block {
+                lappend list [list R $target]
+                set unread [lsearch -all -inline -not -exact $unread $target]
+            }
+            incr at_once
+            if {[llength $block] == 2} { incr interleaved }
         }
-        lappend list [list R $word]
-        set want [expr {~$want & 0xff}]
     }
-    if {!$same || !$interleaved} {
-        error "random sequence: seed $random_seed gives no read after a write of the same and of the interleaved word"
+    foreach word $unread { lappend list [list R $word] }
+    if {!$at_once || !$interleaved} {
+        error "random sequence: seed $random_seed reads no block back at once, or no interleaved pair"
     }
     return $list
 }
@@ -295,7 +285,7 @@ proc input_driver {pin source drivers} {
     return "R$pin $source $pin $drive([expr {$pin eq "CLK" ? "CLK" : "pin"}])"
 }
 
-proc harness {title plan drivers} {
+proc harness {title plan drivers {dut cambra}} {
     global bits options drive
     set out {}
     lappend out $title
@@ -305,6 +295,7 @@ proc harness {title plan drivers} {
     lappend out ".include ../cells/cambra_column.sp"
     lappend out ".include ../cells/cambra_array.sp"
     lappend out ".include ../cells/cambra.sp"
+    if {$dut ne "cambra"} { lappend out ".include ../cells/$dut.sp" }
     lappend out ""
     lappend out "* SUPPLIES"
     lappend out "VSUP vsup 0 {vdd}"
@@ -328,7 +319,7 @@ proc harness {title plan drivers} {
     }
     lappend out ""
     lappend out "* MACRO"
-    lappend out [wrap [concat XDUT CLK [range A 5] WE [range D $bits] [range Q $bits] vdd vdda 0 cambra]]
+    lappend out [wrap [concat XDUT CLK [range A 5] WE [range D $bits] [range Q $bits] vdd vdda 0 $dut]]
     lappend out ""
     lappend out "* OUTPUT LOADS"
     if {$drivers eq "kit"} {
@@ -376,8 +367,9 @@ proc finished_check {stop} {
 
 # Bit check over every read: samples each Q at the end of its cycle and counts mismatches. With
 # table set, it also prints one line for each read: address, written word and read word.
-proc bit_check {plan {table 0}} {
+proc bit_check {plan {table 0} {checked ""}} {
     global bits
+    if {$checked eq ""} { set checked [lmap q [range "" $bits] {set q}] }
     set out {}
     set times {}
     set expected {}
@@ -388,7 +380,7 @@ proc bit_check {plan {table 0}} {
         lappend expected $word
         lappend addresses $address
     }
-    lappend out "linearize [join [lmap b [range q $bits] {format "v(%s)" $b}]] v(vsup)"
+    lappend out "linearize [join [lmap b $checked {format "v(q%s)" $b}]] v(vsup)"
     lappend out "let half = 0.5*v(vsup)\[0\]"
     lappend out [wrap [concat "compose sample_time values" $times]]
     lappend out [wrap [concat "compose expected values" $expected]]
@@ -400,7 +392,7 @@ proc bit_check {plan {table 0}} {
     lappend out "  let index = floor(sample_time\[k\]/0.5n + 0.5)"
     lappend out "  let word = expected\[k\]"
     if {$table} { lappend out "  let read_word = 0" }
-    for {set b 0} {$b < $bits} {incr b} {
+    foreach b $checked {
         set weight [expr {1 << $b}]
         lappend out "  let want = floor(word/$weight) - 2*floor(word/[expr {2 * $weight}])"
         lappend out "  let level = v(q$b)\[index\] - half"
@@ -481,8 +473,9 @@ proc order_check {plan period} {
 # which stopped the checkerboard with 'Timestep too small'. A cell starts opposite to its first
 # written data, so that the first write flips it, and a cell never written stores 1, which slows a
 # read of 1 in its column (its read stack's mid node hangs on the RBL).
-proc initial_state {accesses} {
+proc initial_state {accesses {columns ""}} {
     global bits
+    if {$columns eq ""} { set columns [lmap c [range "" [expr {2 * $bits}]] {set c}] }
     array set first {}
     foreach access $accesses {
         if {[lindex $access 0] ne "W"} continue
@@ -494,7 +487,7 @@ proc initial_state {accesses} {
         }
     }
     set nodes {}
-    for {set c 0} {$c < 2 * $bits} {incr c} {
+    foreach c $columns {
         for {set r 0} {$r < 16} {incr r} {
             set one [expr {[info exists first($c,$r)] ? 1 - $first($c,$r) : 1}]
             set q [expr {$one ? "{vdd}" : "0"}]
@@ -518,7 +511,8 @@ proc write_deck {name text} {
 
 # FUNCTIONAL BENCHES
 foreach {name title period} {
-    readwrite "Cambra readwrite bench: all 32 words written with distinct data, read back, twice" 10.0
+    readwrite "Cambra readwrite bench: all 32 words written with distinct data and read back, ascending" 10.0
+    readwrite_descending "Cambra readwrite bench: all 32 words written with inverse data and read back, descending" 10.0
     checkerboard "Cambra checkerboard bench: physical checkerboard and inverse through 0.8 V retention" 10.0
 } {
     set plan [schedule [${name}_list] $period]
@@ -549,48 +543,61 @@ foreach {name title period} [list \
 }
 
 # READ ACCESS
-set period 10.0
-set plan [schedule [read_access_list] $period]
-set text [harness "Cambra read access bench: far row, both columns, both data values" $plan kit]
+# The same reads run on two decks. read_path.sp holds every stage of the far read (control,
+# decoder, the two extracted columns of bit 0, the eight muxes, the other columns as the loads that
+# benches/read_access.tcl measures at the corner) and times Q0; read_access.sp runs the whole macro
+# and times every Q, a design bench outside CI that the read path was checked against.
+proc timing_deck {name title dut columns checked} {
+    global period timing_step bits start timed
+    if {$checked eq ""} { set checked [range "" $bits] }
+    set plan [schedule [read_access_list] $period]
+    set text [harness $title $plan kit $dut]
 
-append text "\n[initial_state [read_access_list]]\n"
-set order_nodes {}
-foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
-for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
-lappend order_nodes v(xdut.wwl15) v(xdut.rwl15) v(ref1) v(ref3)
-lappend order_nodes v(xdut.xarr.xcol0.xcell15_mid)
-append text "\n[tran_line $plan $timing_step]\n\n.control\n[saves $order_nodes]\nrun\n"
-append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
-append text "[finished_check [dict get $plan stop]]\n"
-append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
+    append text "\n[initial_state [read_access_list] $columns]\n"
+    set order_nodes {}
+    foreach node {pch_b sel al1 al2 al3 al4} { lappend order_nodes "v(xdut.$node)" }
+    for {set b 0} {$b < $bits} {incr b} { lappend order_nodes "v(xdut.dl$b)" "v(xdut.dlb$b)" }
+    lappend order_nodes v(xdut.wwl15) v(xdut.rwl15) v(ref1) v(ref3)
+    lappend order_nodes v(xdut.xarr.xcol0.xcell15_mid)
+    append text "\n[tran_line $plan $timing_step]\n\n.control\n[saves $order_nodes]\nrun\n"
+    append text "shell tclsh \$ROOT/scripts/cpu_seconds.tcl\n"
+    append text "[finished_check [dict get $plan stop]]\n"
+    append text "let half = 0.5*v(vsup)\[0\]\nlet tenth = 0.1*v(vsup)\[0\]\n"
 
-# The read-stack mid node of a cell is a net of the column (xcell15_mid) only in the extracted
-# column, so this measure fails the run when the schematic column is simulated by mistake.
-append text "meas tran stack_mid_min_v min v(xdut.xarr.xcol0.xcell15_mid)\n"
-append text "[order_check $plan $period]\n"
-append text "meas tran reference_1 when v(ref1)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
-append text "meas tran reference_3 when v(ref3)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
-append text "let two_gates_ns = (reference_3 - reference_1)*1e9\n"
-append text "let le_over_ns = le_margin_ns - two_gates_ns\n"
-append text {echo "two_gates_ns = $&two_gates_ns"}
-append text "\n"
-append text {echo "le_over_ns = $&le_over_ns"}
-append text "\nlet access_ns = 0\n"
-foreach index $timed(read_access) {
-    set cycle [lindex [dict get $plan cycles] $index]
-    set time [lindex $cycle 2]
-    set from [format "%.3fn" [expr {$time - 0.5}]]
-    set to [format "%.3fn" [expr {$time + $period}]]
-    append text "meas tran clock_$index when v(clk)=\$&half rise=1 from=$from to=$to\n"
-    for {set b 0} {$b < $bits} {incr b} {
-        append text "meas tran q${b}_$index when v(q$b)=\$&half cross=LAST from=$from to=$to\n"
-        append text "let delay = (q${b}_$index - clock_$index)*1e9\n"
-        append text "if delay gt access_ns\n  let access_ns = delay\nend\n"
+    # The read-stack mid node of a cell is a net of the column (xcell15_mid) only in the extracted
+    # column, so this measure fails the run when the schematic column is simulated by mistake.
+    append text "meas tran stack_mid_min_v min v(xdut.xarr.xcol0.xcell15_mid)\n"
+    append text "[order_check $plan $period]\n"
+    append text "meas tran reference_1 when v(ref1)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
+    append text "meas tran reference_3 when v(ref3)=\$&half fall=1 from=[format %.3fn [expr {$start - 0.5}]]\n"
+    append text "let two_gates_ns = (reference_3 - reference_1)*1e9\n"
+    append text "let le_over_ns = le_margin_ns - two_gates_ns\n"
+    append text {echo "two_gates_ns = $&two_gates_ns"}
+    append text "\n"
+    append text {echo "le_over_ns = $&le_over_ns"}
+    append text "\nlet access_ns = 0\n"
+    foreach index $timed(read_access) {
+        set cycle [lindex [dict get $plan cycles] $index]
+        set time [lindex $cycle 2]
+        set from [format "%.3fn" [expr {$time - 0.5}]]
+        set to [format "%.3fn" [expr {$time + $period}]]
+        append text "meas tran clock_$index when v(clk)=\$&half rise=1 from=$from to=$to\n"
+        foreach b $checked {
+            append text "meas tran q${b}_$index when v(q$b)=\$&half cross=LAST from=$from to=$to\n"
+            append text "let delay = (q${b}_$index - clock_$index)*1e9\n"
+            append text "if delay gt access_ns\n  let access_ns = delay\nend\n"
+        }
     }
+    append text {echo "access_ns = $&access_ns"}
+    append text "\n[bit_check $plan 0 $checked]\n.endc\n.end"
+    write_deck $name $text
 }
-append text {echo "access_ns = $&access_ns"}
-append text "\n[bit_check $plan]\n.endc\n.end"
-write_deck read_access $text
+
+set period 10.0
+timing_deck read_access "Cambra read access bench: far row, both columns, both data values" \
+    cambra {} {}
+timing_deck read_path "Cambra read path bench: far row of bit 0, both columns, both data values" \
+    cambra_path {0 1} {0}
 
 # SUPPLY CURRENT
 set period 20.0
@@ -735,6 +742,7 @@ lappend out [wrap [concat save i(varray) i(varraya) i(vperi) v(xarr.xcol0.q0) v(
 lappend out "let rows = 0"
 lappend out "run"
 lappend out "let rows = length(time)"
+lappend out "shell tclsh \$ROOT/scripts/cpu_seconds.tcl"
 lappend out "if rows lt 2"
 lappend out "  echo \"ERROR: no operating point, so the transient did not run\""
 lappend out "  quit 1"

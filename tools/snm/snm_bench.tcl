@@ -6,17 +6,8 @@ source [file join [file dirname [info script]] snm.tcl]
 
 set steps 50
 
-proc fail {message} {
-    puts stderr "snm_bench: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
+set bench snm_bench
+source [file join [file dirname [info script]] .. .. benches command.tcl]
 
 # MODE
 
@@ -116,3 +107,4 @@ if {[dict get $result crossings] < 3} {
 foreach {name key} {snm_mv snm lobe0_mv lobe0 lobe1_mv lobe1} {
     puts [format "%s = %.2f" $name [expr {1000.0 * [dict get $result $key]}]]
 }
+puts "cpu_s = [cpu_seconds]"
