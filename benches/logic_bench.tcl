@@ -1,7 +1,5 @@
-proc fail {message} {
-    puts stderr "logic_bench: $message"
-    exit 1
-}
+set bench logic_bench
+source [file join [file dirname [info script]] command.tcl]
 
 proc tail_of {path} {
     if {![file readable $path]} {
@@ -127,12 +125,15 @@ foreach {name program} $programs {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[regexp {^tb_logic: reads (\d+) checks (\d+) failures (\d+) order (\d+)$} $line -> reads checks count order]} {
+        if {[regexp {^tb_logic: reads (\d+) checks (\d+) failures (\d+) order (\d+) lost (\d+)$} $line -> reads checks count order lost]} {
             if {$checks < $cycles} {
                 fail "$name made $checks checks, fewer than the $cycles random cycles"
             }
+            if {$lost == 0} {
+                fail "$name read no word after a lost retention"
+            }
             incr failures [expr {$count + $order}]
-            puts "$name: $reads reads, $checks checks of Q, $count failed, $order moves out of order"
+            puts "$name: $reads reads ($lost of lost words), $checks checks of Q, $count failed, $order moves out of order"
             incr summaries
         } elseif {[regexp {^tb_reset: control_unknown (\d+) output_unknown (\d+) mismatches (\d+) q ([01xz]{8})$} \
                        $line -> control output count q]} {
@@ -140,7 +141,7 @@ foreach {name program} $programs {
             incr failures $count
             puts "$name: $control unknown control bits after the low phase, Q $q after a write and a read"
             incr summaries
-        } elseif {[regexp {^tb_logic: Q is [0-9a-fxzXZ]{2} at [0-9.]+ ns, expected [0-9a-f]{2}$} $line] ||
+        } elseif {[regexp {^tb_logic: Q is [0-9a-fxzXZ]{2} at [0-9.]+ ns, expected [0-9a-fxzXZ]{2}$} $line] ||
                   [regexp {^tb_logic: (a latch output|PCH_B) moved at [0-9.]+ ns with CLK [01xz] and RWLR [01xz]$} $line]} {
             puts "$name: [string range $line 10 end]"
         } else {
@@ -154,3 +155,4 @@ foreach {name program} $programs {
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+puts "cpu_s = [cpu_seconds]"

@@ -433,7 +433,10 @@ Its sequence, with every input moving 0.1 ns after the rising edge:
 - for each row, read after write and write after read on the same word and on its interleaved
   neighbour (A0 toggled);
 - retention with CLK stopped low (VDDA from 1.2 to 0.8 V and back), then every word read;
-- 10,000 seeded random cycles (seed 7).
+- 10,000 seeded random cycles (seed 7);
+- a lost retention: every word written, CLK stopped, VDDA lowered to 0.3 V (below the bench's hold
+  limit of 0.6 V) and restored, every word read as unknown (Q exactly X), word 13 written and read
+  back, and every word read again with the other 31 still unknown.
 
 It also fails when a latch output (AL, DL, DLB, SEL, SELB) moves, or PCH_B falls, while CLK or
 RWLR is high, the order of design review DR1 in the model's event terms.
@@ -443,11 +446,15 @@ phase with defined inputs, then a write and a read. It counts the control output
 PCH_B, WEN0, WEN1, SEL, SELB, AL, DL, DLB) still unknown after the low phase and the Q bits still
 unknown after the read (``logic_bench.unknown_outputs``).
 
-Both counts were 0 on the RTL and on the gate-level control, with 5,156 reads and 10,320 checks
-of Q in each. One run costs about 1 CPU second. The planted fault ``q_latch_on_clock`` opens the
+Both counts were 0 on the RTL and on the gate-level control, with 5,221 reads (63 of them of
+lost words) and 10,418 checks of Q in each (``signoff sim signoff/cambra.toml logic_bench`` on the
+tree of commit 5ba78d7 with the lost-retention case added). One run costs about 1 CPU second.
+With the earlier model, which restored every word to 0x00 after the loss, the same bench gave 64
+failures for each control on a scratch copy. The planted fault ``q_latch_on_clock`` opens the
 output latches with CLK instead of RPH, so Q follows the precharged mux outputs in a write
-cycle, and gives 10,326 failures with the netlist rebuilt. Slips tried on scratch copies while
-the bench was written:
+cycle, and gave 10,326 failures with the netlist rebuilt, before the lost-retention case was
+added. Slips tried on scratch copies while
+the bench was written, before the lost-retention case:
 
 .. list-table::
    :header-rows: 1

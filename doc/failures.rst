@@ -212,8 +212,11 @@ Model and logic
   1.886 ns. A read path with all 16 extracted columns gave 1.638 ns, which ruled out the wordline
   load. The block runs now store 1 in every other cell.
 - **A power-up ramp lost the model's defined start.** Ramping VDDA from zero passed below the hold
-  limit, which spoils every word, so an unwritten word read as unknown. Once VDDA is back above
-  the limit the model now settles every word to zero, as a real cell settles to one state.
+  limit, which spoils every word, so an unwritten word read as unknown. The first fix settled
+  every word to zero once VDDA was back above the limit, which also returned plausible zeros after
+  a retention that really lost the data (design review R6.6). Power-up now lasts until VDDA first
+  reaches the hold limit and ends at the start state; a later drop below the limit leaves every
+  word unknown until it is written.
 - **Icarus's $isunknown returned 1 on a concatenation of known bits.** The model's write check
   spoiled every word on the first write. The model tests the XOR reduction for x instead.
 - **The stock clock tree step crashed or rebuilt the clock path.** With the ports left unbuffered,

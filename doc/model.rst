@@ -64,21 +64,31 @@ is given beside it, as in the leakage bench:
 
 Each current comes from a lone cell storing 1 (each bitline on a source of its own), a lone read
 port and write port, and the control, decoder and column mux after one driven write with the
-clock then stopped low, averaged from 500 to 1000 ns at VDDA equal to the retention supply.
+clock then stopped low, at VDDA equal to the retention supply.
+
+The currents are taken from a settled run. The clock edges push internal stack nodes of the
+control and decoder past the rails, and at ss, 0 C these nodes take tens of microseconds to
+return, adding their recovery current to the periphery's. The run therefore lasts 200 us and
+each current is the average from 100 to 200 us. The bench fails when a current is not positive,
+or when its averages over 100 to 150 us and over 150 to 200 us differ by more than 1% or 1 fA.
+The currents lie far below ngspice's default absolute tolerance of 1 pA, so the run uses
+``abstol=1e-15``, ``reltol=1e-4`` and gear integration. It costs about 16 CPU seconds.
 
 Behaviour
 ---------
 
-- Every word starts at zero, because a real cell always settles to one state, and Q is unknown
-  until the first read (design review DR3).
+- Every word starts at zero at power-up, because a real cell always settles to one state, and Q
+  is unknown until the first read (design review DR3). Power-up lasts until VDDA first reaches
+  the hold limit, so a supply ramp from zero keeps this start state.
 - A write lands when the replica wordline rises during WPH, in the half of the row that WEN0 or
   WEN1 selects. An unknown row, write enable or data spoils every word.
 - A read puts the stored word on the mux outputs after the stages, and the output latch passes
   it to Q while RPH is high. Early in the read Q passes through the precharge value (zero) of a
   bit that reads 1.
 - Below the hold limit of 0.7 V on VDDA, the lowest retention supply that the specification's
-  rows cover, every word is lost. Once VDDA is back each word settles to zero. A rising CLK edge
-  with VDDA below 95% of VDD spoils the array and prints a message.
+  rows cover, every word is lost. A lost word stays unknown (X on Q when read) until it is
+  written, so a simulation that lowers VDDA too far sees the loss instead of plausible zeros. A
+  rising CLK edge with VDDA below 95% of VDD spoils the array and prints a message.
 
 The model bench
 ---------------
@@ -110,7 +120,10 @@ corner it runs:
   netlists.
 
 It prints ``access_error_pct``, the model's and the transistors' access, the read path's own
-CLK-to-Q figure and every stage, and the model's array and periphery current. Nothing is carried
+CLK-to-Q figure and every stage, and the model's array and periphery current. It also prints each
+retention current summed over the array as the leakage bench sums it (``retention_core_na``,
+``retention_wbl_na``, ``retention_rbl_na``, ``retention_rdport_na``, ``retention_wrport_na`` and
+``retention_periphery_na``), so the two benches compare path by path. Nothing is carried
 between runs or corners. The row model_access holds the error to 15% at tt.
 
 Results
@@ -195,10 +208,66 @@ traced.
    * - DO to Q
      - 0.501
 
-The model's retention current at ff, 85 C is 18.12 nA for the array (the leakage bench gives
-17.92 nA on the whole array) and 1,033.1 nA for the periphery (1,034.3 nA). At ss, 0 C the
-periphery's probe reads -0.15 nA, below the simulator's current tolerance, so that figure means
-only that the periphery draws almost nothing there.
+The retention currents were compared with the leakage bench path by path at ss, 0 C and ff,
+85 C. The model bench's figures come from ``signoff sim signoff/cambra.toml model --corner ss``
+and ``--corner ff`` on the working tree over commit 5ba78d7. The leakage bench averaged from 1,000
+to 2,000 ns, before the stack nodes had settled, and read 1.360 nA of periphery current at ss,
+0 C. It now runs to 200 us at the same tolerances as the model bench, averages over the last
+100 us and fails when the two halves of that window differ by more than 1% (``scripts/gen_benches.tcl``).
+Its figures below come from ``signoff sim signoff/cambra.toml leakage --corner ss,ff`` on the
+same tree with that change. Each figure is summed over the array as the leakage bench sums it.
+
+.. list-table:: Retention current (nA)
+   :header-rows: 1
+
+   * - Path
+     - ss, model bench
+     - ss, leakage bench
+     - ff, model bench
+     - ff, leakage bench
+   * - Cores (256)
+     - 0.000482
+     - 0.000482
+     - 2.904
+     - 2.904
+   * - Write bitlines (256 pairs)
+     - 0.000265
+     - 0.000265
+     - 1.425
+     - 1.425
+   * - Read bitlines (256)
+     - 0.000557
+     - 0.000557
+     - 3.627
+     - 3.627
+   * - Read ports (16)
+     - 0.0559
+     - 0.0559
+     - 9.745
+     - 9.745
+   * - Write ports (16)
+     - 0.00663
+     - 0.00663
+     - 0.419
+     - 0.419
+   * - Periphery
+     - 1.051
+     - 1.051
+     - 1,036.0
+     - 1,036.0
+
+Every path agrees within 0.5%. The leakage bench's array figure stays at 17.92 nA at ff (0.0591 nA
+at ss), and its run costs 128 to 139 CPU s. The model's array current is 0.0638 nA at ss and
+18.12 nA at ff.
+
+The logic bench's lost retention case (``signoff sim signoff/cambra.toml logic_bench`` on the
+tree over 5ba78d7) stops the clock low and lowers VDDA to 0.3 V, below the bench's hold limit of 0.6 V.
+It then restores VDDA, reads all 32 words as unknown, writes word 13 and reads it back, and reads
+the other 31 still unknown. On the RTL and on the gate-level control the bench made 5,221 reads
+(63 of them of lost words) and 10,418 checks of Q, with ``failures`` and ``unknown_outputs`` both
+0. On a scratch copy whose model still set every word to zero once VDDA was back, each control
+failed 64 checks. The reset test still counts only the outputs left unknown after power-up, so
+the reads of lost words do not enter ``unknown_outputs``.
 
 The bench costs about 100 CPU seconds for its block runs and Icarus alone, and the transistor
 read access beside it 802 to 846 CPU seconds at tt with eight runs sharing the cores, about
@@ -215,3 +284,9 @@ access bench keeps 1 in every unselected cell, and a cell storing 1 turns on its
 which joins the stack's mid node to the bitline. With the same background in the block runs the
 bitline charge rose from 26.0 to 37.9 fF and the read path gave 1.889 ns
 (``doc/failures.rst``).
+
+The first retention run averaged from 500 to 1,000 ns with ngspice's default tolerances and a
+1 ns step. At ss, 0 C its periphery read -0.149 nA, and its core and write bitline paths read 7 to
+280 times their settled figures. In hand runs of the same deck at ss with the tight tolerances and
+gear, the cell and port paths settled within 0.5 us, but the periphery still read 1.268 nA over
+500 to 1,000 ns and 1.097 nA over 3 to 4 us, falling slowly to 1.051 nA.

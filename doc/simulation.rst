@@ -16,9 +16,15 @@ other input. These are the output resistances of the kit buffers ``sg13g2_buf_4`
 than the 1.4 fF D pin of a kit flop) and 10 fF of wire. The inverters sit on a bench supply of
 their own, so the supply current is the macro's alone.
 
-The timing bench (``read_access``) keeps kit buffers on the inputs and a kit flop with 10 fF on
-each Q, all on the bench supply. Its unselected cells store 1 at the start, the slow case for a
-read of 1.
+The timing benches (``read_access`` on the read path, and the whole-macro ``read_access_macro``)
+keep kit buffers on the inputs and a kit flop with 10 fF on each Q, all on the bench supply. Their
+unselected cells store 1 at the start, the slow case for a read of 1.
+
+The typical functional bench writes every word with its own data and reads it back in both address
+orders. It runs as two benches of 64 cycles each, ``readwrite`` (ascending, distinct data) and
+``readwrite_descending`` (descending, the inverse data), so that neither holds one core alone at
+the end of a whole run. Each starts every cell opposite to its first written data, so every
+write flips its cells, as the second pass of the single bench did.
 
 Start state
 -----------
@@ -156,6 +162,65 @@ writes) at the default setting against trtol=1 and reltol=1e-4 with the same 2 n
 Over Q0, Q1, the stored nodes of the two cells written first and WWL0, no 50% crossing moved by
 more than 5.7 ps. A looser charge tolerance (chgtol=1e-13) cut the CPU time of that window by a
 fifth but moved crossings by up to 68 ps, so it is not used.
+
+Read path
+---------
+
+The read access and latch order rows run on a read path rather than on the whole macro
+(``cells/cambra_path.sp``, typed out by ``scripts/gen_macro.tcl``). It holds the control, the
+decoder, the wires between the blocks, the two extracted columns of bit 0 and the eight muxes,
+with the other muxes' inputs at VSS. The other 14 columns are capacitors on every wordline, on
+PCH_B, on the write enables and on the data lines of bits 1 to 7. Their values come from a block
+run of one extracted column at the same corner, with every cell storing 1, in which each port is
+charged once from its own source (``benches/read_path.tcl``). The deck, ``benches/read_path.sp``,
+carries the same stimulus, setting and measures as the whole-macro deck ``benches/read_access.sp``,
+and times Q0, the only output whose columns are present. ``benches/read_access.tcl`` runs the block
+run and the deck at the corner, and the model bench uses the same two.
+
+Before the read path replaced the whole-macro deck in CI, both ran on one tree: commit 5ba78d7
+with the decoder schematic of commit 694ca04, which still had its estimated predecode and replica
+wires. The read path ran by ``signoff sim signoff/cambra.toml read_access --corner ss,tt -j 4``
+and the whole macro by ``signoff sim signoff/cambra.toml read_access_macro`` (``--corner ss --at
+temp=0,85 -j 2`` and ``--corner tt``), nine runs at once with other jobs on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - access_ns, path
+     - access_ns, macro
+     - le_over_ns, path
+     - le_over_ns, macro
+     - cpu_s, path
+     - cpu_s, macro
+   * - ss, 1.08 V, 0 C
+     - 3.2254
+     - 3.2295
+     - 0.3778
+     - 0.3779
+     - 299.4
+     - 689.8
+   * - ss, 1.08 V, 85 C
+     - 3.3496
+     - 3.3535
+     - 0.3519
+     - 0.3509
+     - 283.2
+     - 650.4
+   * - tt, 1.2 V, 27 C
+     - 1.8890
+     - 1.8862
+     - 0.1977
+     - 0.1984
+     - 269.2
+     - 679.9
+
+The two agree within 4.1 ps in access_ns and 1.1 ps in le_over_ns, inside the 10 ps we set for the
+change, at 0.41 to 0.43 times the CPU. In the whole macro all eight outputs read within 0.1 ps of each
+other at ss, 0 C, so the 4 ps that the path reads early at ss do not come from the choice of Q0.
+They most likely come from what the path leaves out (the other 14 columns' read ports and
+bitlines switching on the supplies), which was not probed further. ``read_access_macro`` stays in ``signoff/cambra.toml`` as a design
+bench outside CI.
 
 Cost
 ----

@@ -65,6 +65,8 @@ module cambra (
     v_hold_min_v   = required("v_hold_min_v");
     if (i_read_ua <= 0.0)
       $fatal(1, "cambra model: the read stack current must be positive");
+    if (v_hold_min_v <= 0.0)
+      $fatal(1, "cambra model: the hold limit must be positive");
   end
 
   // READ ACCESS AND RETENTION CURRENT
@@ -145,17 +147,15 @@ module cambra (
   always @(q_latch) Q <= #(t_latch_ns) q_latch;
 
   // SUPPLIES
-  // Below the hold limit the cells lose their data, and once VDDA is back each settles to a
-  // state of its own, which the model takes as zero. An access is legal only with VDDA at VDD.
-  logic lost = 1'b0;
-
-  always @(VDDA) begin
-    if (VDDA < v_hold_min_v) begin
+  // The start state holds through power-up, until VDDA first reaches the hold limit. A later fall
+  // below the limit loses every word, and a lost word stays unknown until it is written. An
+  // access is legal only with VDDA at VDD.
+  initial begin
+    wait (v_hold_min_v > 0.0 && VDDA >= v_hold_min_v);  // once the parameters are read
+    forever begin
+      wait (VDDA < v_hold_min_v);
       lose_all();
-      lost = 1'b1;
-    end else if (lost) begin
-      for (int word = 0; word < 32; word++) memory[word] = 8'h00;
-      lost = 1'b0;
+      wait (VDDA >= v_hold_min_v);
     end
   end
 

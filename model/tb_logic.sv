@@ -4,6 +4,7 @@
 module tb_logic;
 
   localparam real RETENTION_V = 0.8;
+  localparam real LOST_V = 0.3;     // below the model's hold limit
 
   logic       clk = 1'b0;
   logic [4:0] address = 5'd0;
@@ -25,6 +26,7 @@ module tb_logic;
   int         checks = 0;
   int         failures = 0;
   int         order_failures = 0;
+  int         lost_reads = 0;
 
   initial for (int word = 0; word < 32; word++) reference[word] = 8'h00;
 
@@ -74,6 +76,7 @@ module tb_logic;
       expected = reference[word];
       expected_known = 1'b1;
       reads++;
+      if (reference[word] === 8'hxx) lost_reads++;
     end
     #0.1;
   endtask
@@ -81,14 +84,14 @@ module tb_logic;
   // RETENTION
   // The clock stops low after a full precharge phase, and VDDA is back at VDD well before the
   // next rising edge, because an edge below 0.95 VDD spoils the model's array.
-  task automatic retention();
+  task automatic retention(input real level);
     #9.9 clk = 1'b0;
     #10;
     for (int step = 1; step <= 40; step++)
-      #1 vdda = vdd - (vdd - RETENTION_V) * step / 40.0;
+      #1 vdda = vdd - (vdd - level) * step / 40.0;
     #200;
     for (int step = 39; step >= 0; step--)
-      #1 vdda = vdd - (vdd - RETENTION_V) * step / 40.0;
+      #1 vdda = vdd - (vdd - level) * step / 40.0;
     #20;
   endtask
 
@@ -134,7 +137,7 @@ module tb_logic;
 
     // RETENTION ENTRY AND EXIT
     for (int n = 31; n >= 0; n--) access(1'b1, 5'(n), pattern(n) ^ 8'ha5);
-    retention();
+    retention(RETENTION_V);
     for (int n = 0; n < 32; n++) access(1'b0, 5'(n), 8'h00);
 
     // SEEDED RANDOM SEQUENCE
@@ -151,12 +154,22 @@ module tb_logic;
       previous = next_word;
     end
 
+    // LOST RETENTION
+    // Every word must then read unknown, and so must every word but the one written afterwards.
+    for (int n = 0; n < 32; n++) access(1'b1, 5'(n), pattern(n));
+    retention(LOST_V);
+    for (int word = 0; word < 32; word++) reference[word] = 8'hxx;
+    for (int n = 0; n < 32; n++) access(1'b0, 5'(n), 8'h00);
+    access(1'b1, 5'd13, 8'h6b);
+    access(1'b0, 5'd13, 8'h00);
+    for (int n = 0; n < 32; n++) access(1'b0, 5'(n), 8'h00);
+
     // LAST CHECK
     #9.9 clk = 1'b0;
     #10 compare();
 
-    $display("tb_logic: reads %0d checks %0d failures %0d order %0d", reads, checks, failures,
-             order_failures);
+    $display("tb_logic: reads %0d checks %0d failures %0d order %0d lost %0d", reads, checks,
+             failures, order_failures, lost_reads);
     $finish(0);
   end
 

@@ -35,8 +35,6 @@ module tb_reset;
   int mismatches = 0;
 
   // START-UP
-  // The supplies are stepped to VDD at once, because a ramp through the hold limit would leave
-  // the model's array unknown.
   initial begin
     if (!$value$plusargs("vdd=%f", supply)) $fatal(1, "tb_reset: +vdd=VALUE is missing");
     vdd = supply;
