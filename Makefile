@@ -44,6 +44,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	test -s build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
 
+# The decoder's schematic generator and its layout read one size table
+build/layout/cambra_decoder.gds: scripts/decoder_sizes.tcl
+
 # Wire loads that benches leaving the array out take from the current extraction of the column
 loads: build/loads/cambra_wires.sp
 
@@ -78,9 +81,11 @@ check-generated: generated
 tool-tests:
 	$(TCLSH) tests/all.tcl
 
-# LU.b and the wide-metal spacing rules, which the kit's deck leaves out, on the drawn column
+# LU.b and the wide-metal spacing rules, which the kit's deck leaves out, on every drawn block
 kit-rules: layout
 	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_column.gds
+	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_colmux.gds
+	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_decoder.gds
 
 signoff: ctrl layout loads
 	@status=0; for config in $(CONFIGS); do \

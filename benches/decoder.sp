@@ -41,7 +41,7 @@ XDEC A1 A2 A3 A4 WPH RPH
 
 * WORDLINE LOADS
 * Every wordline carries a row of the cell's own gates and its wire, as in the array.
-.include ../cells/cambra_array.sp
+.include ../build/loads/cambra_wires.sp
 XLW0 WWL0 VSS cambra_wwl_load
 XLW1 WWL1 VSS cambra_wwl_load
 XLW2 WWL2 VSS cambra_wwl_load
@@ -87,6 +87,7 @@ save v(vsup) v(WPH) v(RPH) v(RWLR) i(VDEC)
 + v(RWL0) v(RWL1) v(RWL2) v(RWL3) v(RWL4) v(RWL5) v(RWL6) v(RWL7)
 + v(RWL8) v(RWL9) v(RWL10) v(RWL11) v(RWL12) v(RWL13) v(RWL14) v(RWL15)
 tran 50p 140n
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 
 * Crossings come from vector arithmetic on neighbouring samples, because every
 * meas prints a line that would be read as a figure. A missing edge gives -1.

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Each finding below came with a failing case. The table keeps the case, its severity, the fix and
 the test or run that covers it. Findings DR1 to DR10 come from the first review, R2.1 and R2.2 from
 a second reading of the plan, R3.1 to R3.8 from the review of the first cut, R4.1 to R4.4 from
-the review of the thick-oxide storage core and R5.1 to R5.9 from the review of the closed corners. A finding whose part is not built yet has a row in
-``signoff/pending``.
+the review of the thick-oxide storage core, R5.1 to R5.9 from the review of the closed corners and
+R6.1 to R6.11 from the review of the built specification and of the plan beyond it (the hard
+macro and the modes). A finding whose part is not built yet has a row in ``signoff/pending`` or
+is marked open below.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +305,96 @@ the review of the thick-oxide storage core and R5.1 to R5.9 from the review of t
        same figures (373.37 mV at tt, and the same at the other four corners).
      - ``tests/write_margin.test`` (26 tests): known flips, unequal directions in both orders,
        and truncated, garbled and missing data, which must fail.
+   * - R6.1
+     - With chip enable low at 50 MHz and tt, a free-running latch enable still opens and closes
+       the 23 input latches every cycle, about 25 uA against the idle target of 5 uA.
+     - Serious
+     - Only the CE latch follows the free-running enable; the other input latches open only while
+       CE is high, and PCH_B and the phases are gated by the latched CE.
+     - Open: comes with the modes (an idle bench at tt printing I(VDD); latch_enable_order and
+       the flow's hold slack rerun on the new control).
+   * - R6.2
+     - With the sleep switch off only the periphery's own leakage discharges its supply, about
+       0.8 ms at ss, 0 C against a 165 ns retention, so no run would wake from 0 V.
+     - Serious
+     - A thick-oxide NMOS discharges the switched supply while SLP is high and turns off before
+       the switch turns on.
+     - Open: comes with the modes (the checkerboard's sleep pass and the wake bench print the
+       switched supply before wake, under 10% of VDD).
+   * - R6.3
+     - A thick-oxide header small enough for the sleep current is about 70 ohm at ss, 0 C; the
+       edge charge then costs the read access about 150 ps, past the stretch row's margin.
+     - Serious
+     - The switch is sized from DC sweeps at ss, 0 C and ff, 85 C, thin-oxide decoupling carries
+       the edge charge, and the access with the switch is held to 3.5 ns at ss, 85 C.
+     - Open: comes with the modes (sleep_current at ff, 85 C and the access with the switch at
+       ss, 0 and 85 C on the same switch).
+   * - R6.4
+     - The whole CI run took 615 CPU minutes; the planned levers move about 85 of them, so the
+       hard macro and the modes would take the run past 120 minutes.
+     - Serious
+     - CI is planned in CPU minutes (at most 500 now), read_access and its fault run on the read
+       path, readwrite runs as two benches of one address order each, the latch-order row takes
+       the read access row's two ss points so that no point runs twice, and every bench prints
+       its CPU seconds.
+     - The read path against the whole macro at ss, 0 and 85 C and tt (``doc/simulation.rst``,
+       Read path) and the CPU table of the final CI run (``doc/simulation.rst``, CPU budget).
+   * - R6.5
+     - In the drawn read port the precharge, keeper and sense share one p+ strip and one VDD
+       n-well, so the sense stage alone cannot move to the switched supply.
+     - Serious
+     - The whole read port moves to the switched supply through the column's VDD pin, which feeds
+       only the read port; the column is not redrawn.
+     - Open: comes with the drawn top and the modes (the macro's LVS with every column's VDD on
+       the switched net, and sleep_current).
+   * - R6.6
+     - After a lost retention the model returned every word as 0x00, so an SoC simulation that
+       lowered VDDA too far read plausible zeros.
+     - Moderate
+     - A word whose data was lost stays unknown until it is written; only power-up, which lasts
+       until VDDA first reaches the hold limit, ends at the start state.
+     - ``logic_bench``: VDDA lowered below the hold limit and restored, every word read unknown,
+       word 13 written and read back, the others still unknown (0 failures on both controls;
+       64 failures each with the old model on a scratch copy, ``doc/control.rst``).
+   * - R6.7
+     - Every read of the seeded random sequence returned 0x3c or 0xc3, so a write of random data
+       that landed on the wrong word was never seen.
+     - Moderate
+     - Blocks of one word or of an interleaved pair, each written with random data; a word with
+       unread data is read before it is written again, and the sequence ends by reading every
+       word not yet read.
+     - ``make random`` at the ten checkerboard points, outside CI (``doc/simulation.rst``,
+       Random sequence).
+   * - R6.8
+     - The column's extracted wordline, bitline and replica loads were typed into the generator,
+       and the column bench kept a lumped 20 fF for the rest of each row.
+     - Moderate
+     - The replica row is drawn in the decoder and extracted with it; ``scripts/extracted_loads.tcl``
+       writes the loads that the decoder, control, coupling and column benches need from the
+       current extraction of the column at build time (``make loads``, not committed).
+     - ``make check-generated`` on a fresh clone in ``.ci/run``; the decoder's configuration.
+   * - R6.9
+     - ``wordline_driver_narrow`` failed read_access only at ss, 85 C, by 0.19 ns, so a slightly
+       faster read path would let it pass.
+     - Minor
+     - The fault stays on read_access, now on the read path, and its figure is given at every
+       point; the driver size comes from one table that the schematic and the drawn decoder
+       both read, so the fault narrows the drawn driver too.
+     - The faults check of ``signoff run``.
+   * - R6.10
+     - The datasheet gives no setup time for A, WE and D, which pass four kit delay stages
+       before their latches.
+     - Moderate
+     - Setup and hold of every input found by transistor runs at ss, 85 C and ff, 0 C, with
+       pass and failure 30% short of them, in the datasheet.
+     - Open: waits for the modes, so that CE, BM and SLP are characterised with the others.
+   * - R6.11
+     - The model bench read the periphery's retention current as -0.15 nA at ss, 0 C against
+       the leakage bench's 1.36 nA, from a window that had not settled.
+     - Moderate
+     - The model and leakage benches run to 200 us at tightened tolerances and average the last
+       100 us; each fails when the window's two halves differ by more than 1%, and the model
+       bench on a negative current.
+     - The model and leakage benches at ss, 0 C and ff, 85 C agree path by path within 0.5%
+       (periphery 1.051 and 1,036.0 nA in both; ``doc/model.rst``).
+

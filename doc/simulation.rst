@@ -309,21 +309,26 @@ fresh clone has no GDS for signoff to extract. The write and read of all 32 word
 Random sequence
 ---------------
 
-``benches/random_sequence.sp`` writes and reads the macro at 50 MHz (a 20 ns clock) for 25 cycles
-from the delivered start state, at the bit-counting setting. ``scripts/gen_benches.tcl`` draws the
-sequence from a 32-bit linear congruential generator with seed 1 and types it into the deck. Each
-read ends a block drawn from three kinds:
+``benches/random_sequence.sp`` writes and reads the macro at 50 MHz (a 20 ns clock) from the
+delivered start state, at the bit-counting setting. ``scripts/gen_benches.tcl`` draws the sequence
+from a 32-bit linear congruential generator with seed 1 and types it into the deck. It is made of
+blocks, each of one word or of a word and its interleaved neighbour (A0 toggled), written with
+random data:
 
-- a write and a read of the same word;
-- a write of the interleaved word (A0 toggled) and a read of the word beside it, which the
-  write's wordline half-selects;
-- a stray write and a read of any word that holds the wanted data.
+- a word that still holds data not yet read is read before it is written again;
+- a block is read back at once or left for later, at random;
+- the sequence ends by reading every word not yet read.
 
-Every read returns the inverse of the read before it, so all eight outputs toggle on every read.
-With seed 1 the sequence holds 13 writes and 12 reads of 0x3c and 0xc3, five of them right after a
-write of the same word and five right after a write of the interleaved word. The deck prints
-``bit_errors`` and ``bits_read``, and ``make random`` runs it at the ten checkerboard points
-outside CI, two runs at once.
+So every word written is read back before it is overwritten, and the reads return the random
+data. With seed 1 the sequence holds 14 writes and 14 reads in 28 cycles (112 bits). Six single
+words and two interleaved pairs are read back at once, two pairs (words 10 and 11, 22 and 23) are
+read back at the end, up to 14 cycles after their write, and word 1 is written twice with a read
+between. The first rule is not exercised by seed 1. The deck prints ``bit_errors`` and
+``bits_read``, and ``make random`` runs it at the ten checkerboard points outside CI.
+
+An earlier sequence (25 cycles) ended every block with a read of 0x3c or 0xc3, the inverse of the
+read before, and wrote its random data only into words that it did not read back at once (design
+review R6.7). Its results, from commits 6faffb3 and 8d7fe6d, follow the new ones.
 
 Five points were run by ``signoff sim`` with ``-j 1`` from a scratch configuration that adds the
 bench to ``signoff/cambra.toml``, on commit 6faffb3 (extracted column) with this bench and start

@@ -14,7 +14,6 @@ set cell_width 4.90
 set cell_height 5.10
 set array_width [expr {$columns * $cell_width}]
 set array_height [expr {$rows * $cell_height}]
-set decoder_height [expr {($rows + 1) * $cell_height}]   ;# 16 rows and the replica row
 set control_lead 16.5   ;# half the side of the control block, 66 kit cells in about 33 x 33 um
 set bitline_lead 9.0     ;# from the last cell through the foot to the read port
 
@@ -144,9 +143,9 @@ set load(rbl_couple) [couple_cap metal2 $rbl_space $bitline_length]
 set load(pch_b) [bus_cap metal1 $control_lead]
 set load(wen) [bus_cap metal1 $periphery_length]
 set load(sel) [bus_cap metal1 $periphery_length]
-set load(phase) [bus_cap metal2 [expr {$control_lead + $decoder_height}]]
+# WPH and RPH from the control to the decoder's foot; their run past the rows is in its extraction
+set load(phase) [bus_cap metal2 $control_lead]
 set load(address) [bus_cap metal2 $control_lead]
-set load(predecode) [bus_cap metal2 $decoder_height]
 set load(replica_lead) [bus_cap metal2 $control_lead]
 for {set b 0} {$b < $bits} {incr b} {
     set load(data$b) [bus_cap metal1 [expr {$control_lead + (2 * $b + 1) * $cell_width}]]
