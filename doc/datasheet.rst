@@ -263,87 +263,88 @@ at ff, 85 C.
      - 0.8
      - 0.414
      - 0.036
-     - 17.87
-     - 18.29
+     - 17.79
+     - 18.21
    * - tt
      - 27
      - 1.2
      - 0.7
      - 0.405
      - 0.026
-     - 17.87
-     - 18.28
+     - 17.79
+     - 18.20
    * - ss
      - 0
      - 1.08
      - 0.8
      - 0.059
      - 0.006
-     - 1.360
-     - 1.419
+     - 1.051
+     - 1.110
    * - ss
      - 0
      - 1.08
      - 0.7
      - 0.057
      - 0.004
-     - 1.360
-     - 1.417
+     - 1.051
+     - 1.108
    * - sf
      - 0
      - 1.08
      - 0.8
      - 0.310
      - 0.034
-     - 10.79
-     - 11.10
+     - 10.66
+     - 10.97
    * - sf
      - 0
      - 1.08
      - 0.7
      - 0.298
      - 0.022
-     - 10.79
-     - 11.09
+     - 10.66
+     - 10.96
    * - fs
      - 85
      - 1.08
      - 0.8
-     - 3.710
+     - 3.703
      - 1.621
-     - 101.7
-     - 105.4
+     - 104.1
+     - 107.8
    * - fs
      - 85
      - 1.08
      - 0.7
-     - 3.584
+     - 3.577
      - 1.549
-     - 101.7
-     - 105.3
+     - 104.1
+     - 107.7
    * - ff
      - 85
      - 1.32
      - 0.8
      - 17.92
-     - 4.72
-     - 1034.3
-     - 1052.2
+     - 4.723
+     - 1036.0
+     - 1053.9
    * - ff
      - 85
      - 1.32
      - 0.7
      - 17.60
-     - 4.52
-     - 1034.3
-     - 1051.9
+     - 4.518
+     - 1036.0
+     - 1053.6
 
 The tt, ss, sf and fs rows come from
-`signoff sim signoff/cambra.toml leakage -j 1 --corner tt,ss,sf,fs --samples 0 --at vret=0.7,0.8`
+`signoff sim signoff/cambra.toml leakage -j 2 --corner tt,ss,sf,fs --samples 0 --at vret=0.7,0.8`
 (`doc/data/leakage_corners.txt`), and the ff rows from
-`signoff sim signoff/cambra.toml leakage -j 1 --corner ff --samples 0 --at temp=0,27,55,85 --at vret=0.7,0.8`
-(`doc/data/leakage_ff_temperature.txt`), both on commit 6faffb3. The ff, 85 C, 0.8 V row repeats
-the CI figures of commit 9c1adb2 (17.92 and 1034.3 nA).
+`signoff sim signoff/cambra.toml leakage -j 2 --corner ff --samples 0 --at temp=0,27,55,85 --at vret=0.7,0.8`
+(`doc/data/leakage_ff_temperature.txt`), both on commit 18413da, where the bench averages over
+100 to 200 us of a settled run (the earlier window of 1 to 2 us read the periphery at ss, 0 C as
+1.360 nA, 0.31 nA high).
 
 .. figure:: retention_current.png
 
@@ -353,19 +354,20 @@ the CI figures of commit 9c1adb2 (17.92 and 1034.3 nA).
    -values -title "Retention current, ff, VDDA 0.8 V" -xlabel "Temperature (C)" -ylabel "Current (nA)"``.
 
 At ff the array draws 1.49, 2.53, 5.73 and 17.92 nA at 0, 27, 55 and 85 C, and the periphery
-69.98, 151.96, 383.0 and 1034.3 nA. Some points for a user:
+70.4, 153.9, 385.0 and 1036.0 nA. Some points for a user:
 
 - The periphery draws about 58 times the array's current at ff, 85 C, so the macro's retention
-  current (1052.2 nA) is set by the periphery on VDD. The array row alone is what the limit judges.
+  current (1053.9 nA) is set by the periphery on VDD. The array row alone is what the limit judges.
 - A 0.7 V retention supply saves little. At ff, 85 C the array falls from 17.92 to 17.60 nA,
   because three quarters of its current comes from VDD through the read ports and the read
   bitlines, which do not see VDDA.
 - At ff, 85 C the array splits by path into 2.90 nA in the cell cores, 1.42 nA from the write
   bitlines, 3.63 nA from the read bitlines, 9.75 nA in the read ports and 0.42 nA in the write
   ports (`doc/data/leakage_ff_temperature.txt` holds the split at every point).
-- Below 55 C the per-cell probes of the split carry tens of femtoamperes, under ngspice's default
-  current tolerance (abstol, 1 pA), and at ff, 0 C the core reads slightly negative. The array and
-  periphery totals are well above the tolerance.
+- Below 55 C the per-cell probes of the split carry tens of femtoamperes. The bench runs with
+  abstol at 1 fA, and at ff, 0 C the lone probe cell's core still reads slightly negative
+  (-0.003 nA for 256 cells at 0.8 V), which was not traced further. The array and periphery
+  totals do not depend on the probes.
 
 
 Retention mode
