@@ -84,6 +84,7 @@ set trip_value = "$&trip"
 
 * The transient is a new plot, so the trip is carried over as a variable.
 tran 0.02n 15.5n
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 let trip = $trip_value
 
 let count = length(time)

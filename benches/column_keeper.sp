@@ -45,6 +45,7 @@ XTRIP rbl_trip vdd so_trip vdd vss cambra_rdport
 set num_threads=1
 save v(so) v(rbl) v(rwl0) v(rbl_trip) v(so_trip) v(xcol.q1) v(xcol.q0)
 tran 0.5n 110n
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 
 let index = vector(length(time))
 let count = length(time)

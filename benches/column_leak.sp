@@ -39,6 +39,7 @@ XLATCH q so_per vss vdd_logic vss sg13g2_dlhq_1
 set num_threads=1
 save i(VCOL) i(VCOLA) i(VPER) i(VPERA) v(xcol.q0) v(xcol.q15) v(rbl) v(wbl) v(wblb)
 tran 1n 300n
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 
 * Currents are taken at the end of the run and must agree with those at
 * two thirds of it, or the run has not settled.

@@ -155,6 +155,7 @@ XTRIP vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 set num_threads=1
 save v(so) v(rbl) v(rbl_trip) v(so_trip) v(wwl0) v(xcol.q0) v(xcol.qb0) v(wwl1) v(xcol.q1) v(xcol.qb1) v(wwl2) v(xcol.q2) v(xcol.qb2) v(wwl3) v(xcol.q3) v(xcol.qb3) v(wwl4) v(xcol.q4) v(xcol.qb4) v(wwl5) v(xcol.q5) v(xcol.qb5) v(wwl6) v(xcol.q6) v(xcol.qb6) v(wwl7) v(xcol.q7) v(xcol.qb7) v(wwl8) v(xcol.q8) v(xcol.qb8) v(wwl9) v(xcol.q9) v(xcol.qb9) v(wwl10) v(xcol.q10) v(xcol.qb10) v(wwl11) v(xcol.q11) v(xcol.qb11) v(wwl12) v(xcol.q12) v(xcol.qb12) v(wwl13) v(xcol.q13) v(xcol.qb13) v(wwl14) v(xcol.q14) v(xcol.qb14) v(wwl15) v(xcol.q15) v(xcol.qb15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 tran 0.1n 652n
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 
 * Crossings are found on the raw timepoints and interpolated linearly. A
 * search that finds nothing returns an index past the end, checked at each use.

@@ -16,6 +16,7 @@ XN4 o4 in 0 0 sg13_lv_nmos w=0.60u l=0.13u
 .control
 set num_threads=1
 dc VIN 0 1.4 0.002
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 let index = vector(length(v(in)))
 let count = length(v(in))
 let supply = v(vdd)[0]

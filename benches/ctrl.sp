@@ -179,6 +179,7 @@ save v(vsup) v(CLK) v(RWLR) v(PCH_B) v(WPH) v(RPH) v(WEN0) v(WEN1) v(SEL) v(SELB
 + v(xctrl.inputs_delayed12) v(xctrl.inputs_delayed13)
 + v(ref1) v(ref3)
 tran 20p 28n 0 20p
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 
 * Crossings come from vector arithmetic on neighbouring samples, because every
 * meas prints a line that would be read as a figure. A missing edge gives 1 s.

@@ -58,7 +58,8 @@ Control ports
      - Latched A[4:1], to the decoder address inputs
    * - WPH, RPH
      - out
-     - 17 NAND3 inputs each, RPH also the 8 output latch gates (sg13g2_buf_4)
+     - 17 NAND3 inputs each (sg13g2_buf_4 on WPH); RPH also the 8 output latch gates, on a
+       sg13g2_buf_8 since its drawn track up the decoder carries 58 fF
    * - WEN0, WEN1
      - out
      - 8 write-port stacks each (sg13g2_buf_4)
@@ -93,8 +94,8 @@ is not affected, since the inputs have the whole cycle to settle.
 Row decoder
 -----------
 
-The decoder is typed out by ``scripts/gen_decoder.tcl``, which holds the
-device sizes. Two 2-to-4 predecoders (NAND2 and inverter, with local address
+The decoder is typed out by ``scripts/gen_decoder.tcl`` with the device
+sizes of ``scripts/decoder_sizes.tcl``, the table that its layout reads too. Two 2-to-4 predecoders (NAND2 and inverter, with local address
 inverters) decode A2 A1 into PL0..PL3 and A4 A3 into PH0..PH3. Each row has
 two NAND3 gates, one with WPH and one with RPH, and an inverter driver for
 WWL and RWL. The phase transistor sits next to the NAND3 output, because the
@@ -134,7 +135,7 @@ cells and its wire, an RWL the 16 read feet and its wire (see Wire loads).
 The replica row is a NAND3 and driver identical to a row's, with its
 predecode inputs tied high, loaded like the heavier of the two wordlines,
 with copies of the cell's own gates on that port (source, drain and bulk on
-VSS) and that wordline's wire. With the thick-oxide cell that is the read
+VSS) and a drawn wire as long as a real wordline. With the thick-oxide cell that is the read
 wordline, 16 feet of 1.60/0.45 um against 32 pass gates of 0.40/0.45 um. It is
 driven by OR(WPH, RPH), built as a NOR with a weak series pull-up (0.30 um)
 and three inverters. That OR only delays the replica, so RWLR falls after the
@@ -150,12 +151,56 @@ corner (``signoff sim signoff/cambra.toml read_access --corner ff``). The
 row ``latch_enable_order`` holds the excess over two gate delays at every
 corner.
 
+Decoder layout
+--------------
+
+``layout/cambra_decoder.tcl`` draws the decoder in Magic under the kit's logic
+rules, sourcing the shared drawing helpers of ``layout/draw.tcl``. It is 13.97
+by 140.38 um (1,961 um2). Each of the 16 rows holds its read driver on the left,
+the Metal2 tracks in the middle and its write driver on the right, at the
+cell's 5.10 um pitch, with odd rows mirrored as in the column. WWL and RWL end
+as Metal1 pins on the right edge at the heights of the column's wordline pins,
+so the two meet by abutment with row 0 of both at y = 0. PHASE, RPH, PL0 to
+PL3, PH0 to PH3, WPH and VDD run on Metal2 past every row. The n-well stops
+1.80 um short of the right edge, which keeps NW.b1 against the column's VDDA
+well and leaves room for the substrate ties and a VSS line.
+
+Below row 0, top down, are the replica row (a real read driver with its
+predecode inputs on VDD and its phase input on PHASE), the replica load (the
+16 thick-oxide feet, 1.60/0.45 um, and a 78.4 um Metal1 wire folded as a comb
+with VSS neighbours 0.22 and 0.63 um away, like a real read wordline), the
+phase OR, the predecoders and the address inverters, and the pins A1 to A4,
+WPH, RPH, RWLR, VDD and VSS on Metal2 at the bottom edge. The part below row 0
+is 58.8 um tall, so the decoder reaches about 50 um below the column's foot;
+two of its logic slices are half empty and can be packed when the top is drawn.
+
+Every width comes from ``scripts/decoder_sizes.tcl``. Inverters are split into
+fingers where a device is wider than its strip; a NAND or NOR device wider
+than its strip (0.80 um NMOS, 1.80 um PMOS) stops the script with an error.
+
+``signoff/decoder.toml`` (kind analog, with the locked
+``signoff/decoder.limits.toml``) judges the drawn decoder: the kit's DRC deck,
+LVS against ``cells/cambra_decoder.sp`` (346 devices, 41 ports), and
+``decoder_function`` on the extracted decoder at every corner with the decoder
+bench below. The planted fault ``predecode_via_missing`` leaves out the Via1
+that joins row 5's NAND3 inputs to the PH1 track, and fails LVS. The project's
+kit-rule script (``make kit-rules``) measures LU.b at 12.24 um on the decoder,
+with no wide metal.
+
+The extraction replaces the estimated decoder wires. RWLR carries 28.1 fF
+(the estimate was 25.76 fF), the predecode lines 37 to 68 fF against the
+15.5 fF estimate, WPH 81 fF and RPH 58 fF, most of it coupling between the
+tracks at minimum pitch. At tt the replica lag grows from 0.040 to 0.118 ns,
+and the WWL and RWL rise from 0.186 and 0.228 ns to 0.217 and 0.259 ns
+(decoder bench, estimate-based schematic against the extraction).
+
 Wire loads
 ----------
 
-``scripts/gen_macro.tcl`` holds the floorplan and derives every wire load
-from it. The shared part of that script is also sourced by
-``scripts/gen_decoder.tcl``. The gates on a wordline are read from
+``scripts/gen_macro.tcl`` holds the floorplan and derives every estimated
+wire load between the blocks from it. The shared part of that script is also
+sourced by ``scripts/gen_decoder.tcl``, ``layout/cambra_decoder.tcl`` and
+``scripts/extracted_loads.tcl``. The gates on a wordline are read from
 ``cells/cambra_bitcell.sp`` by the proc ``cell_gates``, which returns every
 device whose gate is on the WWL or RWL port, with its model, width and
 length. It fails when the cell, the port or such a device is missing, when a
@@ -165,10 +210,13 @@ and the bench loads together.
 
 The array's own bitlines and wordlines are in the extracted columns, so
 ``cells/cambra_array.sp`` adds no wire to them. The rest of the floorplan
-takes the pitch of the drawn cell, 4.90 by 5.10 um (``doc/column.rst``), and
-the wordline and bitline wire that a bench needs where it leaves the array out
-is that of the extracted column, typed into the generator with the
-extraction it comes from.
+takes the pitch of the drawn cell, 4.90 by 5.10 um (``doc/column.rst``). The
+wordline and bitline wire that a bench needs where it leaves the array out is
+read from the current extraction of the column at build time by
+``scripts/extracted_loads.tcl`` (``make loads``), which sums every capacitor on
+the net, takes the heaviest wordline of the column for every row and WBLB for
+both write bitlines, and writes ``build/loads/cambra_wires.sp``. No extracted
+figure is typed into a generator.
 
 The capacitance per um of the periphery lines comes from the nominal
 coefficients in the extraction section of the kit's Magic technology file:
@@ -189,20 +237,20 @@ control block, half the side of its 66 kit cells.
      - Length (um)
      - Wire (fF)
      - Before the column was drawn (fF)
-   * - WWL
+   * - WWL, for benches without the array
      - 16 extracted columns, 1.32 fF each
      - 78.4
-     - 21.12
+     - 21.15
      - 18.82
-   * - RWL
+   * - RWL, for benches without the array
      - 16 extracted columns, 1.61 fF each
      - 78.4
      - 25.76
      - 17.76
    * - RWLR
-     - the replica carries the RWL wire, then Metal2 to the control
+     - the drawn replica load (extracted with the decoder), then Metal2 to the control
      - 78.4 + 16.5
-     - 25.76 + 2.96
+     - 28.1 + 2.96
      - 17.76 + 2.96
    * - RBL, for benches without the array
      - one extracted column
@@ -245,14 +293,14 @@ control block, half the side of its 66 kit cells.
      - 1.76
      - 2.37
    * - WPH
-     - Metal2 up the decoder, 17 rows
-     - 16.5 + 86.7
-     - 18.49
+     - Metal2 to the decoder foot (the run up the decoder is in its extraction, 81 fF)
+     - 16.5
+     - 2.96
      - 9.05
    * - RPH
-     - as WPH, and Metal1 along the foot of the array to the output latches
-     - 16.5 + 86.7 + 78.4
-     - 32.57
+     - as WPH (58 fF in the decoder), and Metal1 along the foot of the array to the output latches
+     - 16.5 + 78.4
+     - 17.04
      - 28.01
    * - AL1 to AL4
      - Metal2 to the decoder foot
@@ -260,18 +308,21 @@ control block, half the side of its 66 kit cells.
      - 2.96
      - 2.96
    * - PL0 to PL3, PH0 to PH3
-     - Metal2 up the decoder, inside it
+     - Metal2 up the decoder, in its extraction
      - 86.7
-     - 15.53
+     - 37 to 68
      - 6.09
 
-The wordline, bitline and RBL coupling loads are subcircuits in
-``cells/cambra_array.sp`` (``cambra_wwl_wire``, ``cambra_rwl_wire``,
-``cambra_rbl_wire``, ``cambra_rbl_couple``, ``cambra_wbl_wire``) for benches
-that leave the array out. ``cambra_wwl_load`` and ``cambra_rwl_load`` add a
-row of the cell's gates to the wordline wire. The control nets are in
-``cambra_wires`` in ``cells/cambra.sp``, and the predecode lines and the
-replica load are inside the decoder. The decoder and control benches include
+The wordline and bitline loads are subcircuits in ``build/loads/cambra_wires.sp``
+(``cambra_wwl_wire``, ``cambra_rwl_wire``, ``cambra_rbl_wire``,
+``cambra_wbl_wire``) for benches that leave the array out. ``cambra_wwl_load``
+and ``cambra_rwl_load`` add a row of the cell's gates to the wordline wire, and
+``cambra_wwl_rest`` and ``cambra_rwl_rest`` load the column bench's wordlines
+with the other 15 columns (their gates as one device each of the summed width,
+and their wire). The RBL coupling estimate ``cambra_rbl_couple`` stays in
+``cells/cambra_array.sp``. The control nets are in ``cambra_wires`` in
+``cells/cambra.sp``, and the predecode lines and the replica load are drawn in
+the decoder. The decoder and control benches include
 these files, so they carry the same loads as the macro. Gates of blocks that
 the control bench leaves out (precharge, write enables, mux and data gates)
 stay as lumped capacitors in that bench.

@@ -202,6 +202,27 @@ Column layout
   yet, so the fix (moving the PCH_B track in the read-port region of the foot) comes with the
   drawn top, and ``column_abutment`` in ``signoff/pending`` holds it until then.
 
+Drawn decoder and mux
+---------------------
+
+- **The drawn decoder and mux took the read access past the stretch row.** The first whole CI
+  run with both blocks extracted (clean clone of commit 5f7df12) read 3.505 ns at ss, 85 C
+  against the stretch limit of 3.5 ns, 155 ps more than the read path with the estimated decoder
+  wires and the schematic mux. At tt the clock stage grew by 20 ps (RPH's drawn track up the
+  decoder carries 58 fF, against the 18.5 fF estimate), the wordline stage by 17 ps and the sense
+  stage by 33 ps (the drawn mux's SO and DO wire and junctions). RPH's driver in the control is
+  now a sg13g2_buf_8 instead of a sg13g2_buf_4, which read 3.443 ns at ss, 85 C and 3.321 ns at
+  ss, 0 C (``signoff sim signoff/cambra.toml read_access --corner ss`` on that commit with the
+  buffer changed).
+
+- **The ascending readwrite bench stopped at tt.** In the same CI run, ``readwrite`` (the
+  ascending half of the typical functional bench) stopped with 'Timestep too small' on node vdd
+  at 646.44 ns, in the precharge after its last read, 6 ns before its end, with the signature of
+  ``checkerboard_stop``. A 1 ns maximum step stopped at the same time; trtol=1.5 ran through with
+  256 bits right in 1,184 CPU s (``signoff sim`` of both variants of the deck at tt on commit
+  5f7df12). The bench now runs at trtol=1.5; the descending half and the checkerboard keep
+  trtol=2, at which they ran through in that CI run.
+
 Model and logic
 ---------------
 

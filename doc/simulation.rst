@@ -58,12 +58,16 @@ Transient settings
    * - Benches
      - Options
      - Reason
-   * - readwrite, checkerboard, supply_current, typical_short, random_sequence
+   * - readwrite_descending, checkerboard, supply_current, typical_short, random_sequence
      - ``.option klu trtol=2``
      - They count bits sampled 1 ns before the next rising edge and print no timing. At the
        default trtol of 7 the checkerboard at ss and sf, 1.08 V stopped with 'Timestep too
        small' after a Newton iterate turned NaN (``doc/failures.rst``).
-   * - read_access
+   * - readwrite
+     - ``.option klu trtol=1.5``
+     - As above. At trtol=2 it stopped the same way at tt with the drawn decoder and mux
+       (``doc/failures.rst``).
+   * - read_access (read path), read_access_macro
      - ``.option klu method=gear reltol=1e-4 trtol=1``, 50 ps maximum step
      - The converged reference below. Until the column was drawn the bench ran at trtol=0.5,
        within 5 ps of it, but with the extracted column that setting stopped with 'Timestep too

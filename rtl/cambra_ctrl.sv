@@ -68,7 +68,7 @@ module cambra_ctrl (
   assign rph_raw = CLK & ~we_latched;
 
   sg13g2_buf_4 u_wph_buf (.X(WPH), .A(wph_raw));           // 17 NAND3 inputs
-  sg13g2_buf_4 u_rph_buf (.X(RPH), .A(rph_raw));           // 17 NAND3 inputs and 8 latch gates
+  sg13g2_buf_8 u_rph_buf (.X(RPH), .A(rph_raw));           // 17 NAND3 inputs and 8 latch gates
 
   // WRITE ENABLES AND DATA
   logic wen0_raw;
