@@ -72,8 +72,8 @@ on Metal3.
 (``benches/column_mux.sp``) drives the mux from the read ports of two drawn columns, whose read
 bitlines kit buffers drive, into a kit latch input and 5 fF. It checks DO in four 5 ns slots,
 which cover both columns and both levels, and measures the worst rising delay from SO to DO.
-``signoff run signoff/colmux.toml`` on the working tree on top of commit 694ca04 ended SIGNOFF
-PASS with no DRC error and an LVS match, and ``scripts/kit_rules.tcl`` on the same GDS found no
+``signoff run signoff/colmux.toml`` in the whole CI run on a clean clone of commit d88f29b ended
+SIGNOFF PASS with no DRC error and an LVS match, and ``scripts/kit_rules.tcl`` on the same GDS found no
 violation (the farthest N+ point from a substrate tie is 2.76 um, and there is no wide metal).
 
 .. list-table::
@@ -86,23 +86,23 @@ violation (the farthest N+ point from a substrate tie is 2.76 um, and there is n
    * - tt, 1.20 V, 27 C
      - 0
      - 119.4
-     - 7.1
+     - 7.0
    * - ss, 1.08 V, 0 C
      - 0
      - 240.6
-     - 7.4
+     - 6.6
    * - ff, 1.32 V, 85 C
      - 0
      - 66.1
-     - 6.8
+     - 6.4
    * - sf, 1.08 V, 0 C
      - 0
      - 162.0
-     - 6.6
+     - 6.0
    * - fs, 1.08 V, 85 C
      - 0
      - 156.2
-     - 6.6
+     - 6.9
 
 The schematic sized the gates for under 0.2 ns at ss. With the columns' own sense stage as the
 driver, the schematic column and mux take 221 ps at ss (``signoff sim signoff/colmux.toml

@@ -342,6 +342,64 @@ read access bench at trtol=0.5 (doc/simulation.rst).
 Results
 -------
 
+The drawn decoder in its own configuration, ``signoff run signoff/decoder.toml`` in the whole
+CI run on a clean clone of commit d88f29b: no DRC error, LVS match, and the decoder bench on the
+extracted decoder at every corner. Delays and the replica lag are defined below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - select_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - WWL delay rise / fall (ns)
+     - 0.210 / 0.250
+     - 0.445 / 0.394
+     - 0.152 / 0.185
+     - 0.262 / 0.315
+     - 0.297 / 0.315
+   * - RWL delay rise / fall (ns)
+     - 0.255 / 0.318
+     - 0.500 / 0.485
+     - 0.186 / 0.238
+     - 0.305 / 0.401
+     - 0.358 / 0.391
+   * - WWL / RWL rise time (ns)
+     - 0.241 / 0.372
+     - 0.334 / 0.505
+     - 0.191 / 0.291
+     - 0.247 / 0.368
+     - 0.330 / 0.508
+   * - replica_lag_ns
+     - 0.120
+     - 0.252
+     - 0.054
+     - 0.139
+     - 0.165
+   * - standby_na
+     - 42.9
+     - 56.6
+     - 326.8
+     - 32.0
+     - 83.0
+   * - cpu_s
+     - 107.7
+     - 111.4
+     - 114.7
+     - 110.4
+     - 100.9
+
+The tables that follow are the earlier schematic decoder with estimated wires.
+
 Decoder bench, ``signoff sim signoff/cambra.toml decoder --corner C`` (all 16
 rows on both phases, every other wordline checked low in every cycle).
 Delays run from the phase at the decoder input to the wordline, both at 50%,

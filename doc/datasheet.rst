@@ -225,15 +225,16 @@ output, 0.17 ns through the column mux and 0.50 ns through the output latch (rea
 the model bench).
 
 The write needs the write wordline open long enough for the cell to flip. In the column bench
-(extracted column alone) the slowest write took 2.345 ns at ss, 0 C of the 4.5 ns write
-wordline (CI run on commit 9c1adb2, ``doc/column.rst``).
+(extracted column alone, the rest of each row as the other 15 columns' gates and extracted wire)
+the slowest write took 2.315 ns at ss, 0 C of the 4.5 ns write wordline (CI run on commit
+d88f29b).
 
 Power
 -----
 
-Supply current at tt, 1.2 V, 27 C with reads and writes alternating at 50 MHz is 84.50 uA, of which
-VDD carries 68.27 uA and VDDA 16.23 uA (row supply_current, transistors with the extracted
-column, CI run on commit 9c1adb2). The limit is 120 uA.
+Supply current at tt, 1.2 V, 27 C with reads and writes alternating at 50 MHz is 91.83 uA, of which
+VDD carries 75.76 uA and VDDA 16.07 uA (row supply_current, transistors with the extracted
+column, decoder and mux, CI run on commit d88f29b). The limit is 120 uA.
 
 Retention current
 ~~~~~~~~~~~~~~~~~
@@ -263,88 +264,89 @@ at ff, 85 C.
      - 0.8
      - 0.414
      - 0.036
-     - 17.79
-     - 18.21
+     - 18.02
+     - 18.43
    * - tt
      - 27
      - 1.2
      - 0.7
      - 0.405
      - 0.026
-     - 17.79
-     - 18.20
+     - 18.02
+     - 18.42
    * - ss
      - 0
      - 1.08
      - 0.8
      - 0.059
      - 0.006
-     - 1.051
-     - 1.110
+     - 1.046
+     - 1.105
    * - ss
      - 0
      - 1.08
      - 0.7
      - 0.057
      - 0.004
-     - 1.051
-     - 1.108
+     - 1.046
+     - 1.103
    * - sf
      - 0
      - 1.08
      - 0.8
      - 0.310
      - 0.034
-     - 10.66
-     - 10.97
+     - 10.75
+     - 11.05
    * - sf
      - 0
      - 1.08
      - 0.7
      - 0.298
      - 0.022
-     - 10.66
-     - 10.96
+     - 10.75
+     - 11.04
    * - fs
      - 85
      - 1.08
      - 0.8
      - 3.703
      - 1.621
-     - 104.1
-     - 107.8
+     - 105.9
+     - 109.6
    * - fs
      - 85
      - 1.08
      - 0.7
      - 3.577
      - 1.549
-     - 104.1
-     - 107.7
+     - 105.9
+     - 109.5
    * - ff
      - 85
      - 1.32
      - 0.8
      - 17.92
      - 4.723
-     - 1036.0
-     - 1053.9
+     - 1057.2
+     - 1075.1
    * - ff
      - 85
      - 1.32
      - 0.7
      - 17.60
      - 4.518
-     - 1036.0
-     - 1053.6
+     - 1057.2
+     - 1074.8
 
 The tt, ss, sf and fs rows come from
 `signoff sim signoff/cambra.toml leakage -j 2 --corner tt,ss,sf,fs --samples 0 --at vret=0.7,0.8`
 (`doc/data/leakage_corners.txt`), and the ff rows from
 `signoff sim signoff/cambra.toml leakage -j 2 --corner ff --samples 0 --at temp=0,27,55,85 --at vret=0.7,0.8`
-(`doc/data/leakage_ff_temperature.txt`), both on commit 18413da, where the bench averages over
+(`doc/data/leakage_ff_temperature.txt`), both on commit d88f29b, where the bench averages over
 100 to 200 us of a settled run (the earlier window of 1 to 2 us read the periphery at ss, 0 C as
-1.360 nA, 0.31 nA high).
+1.360 nA, 0.31 nA high) and RPH is driven by a sg13g2_buf_8, which adds about 21 nA of periphery
+current at ff, 85 C.
 
 .. figure:: retention_current.png
 
@@ -354,10 +356,10 @@ The tt, ss, sf and fs rows come from
    -values -title "Retention current, ff, VDDA 0.8 V" -xlabel "Temperature (C)" -ylabel "Current (nA)"``.
 
 At ff the array draws 1.49, 2.53, 5.73 and 17.92 nA at 0, 27, 55 and 85 C, and the periphery
-70.4, 153.9, 385.0 and 1036.0 nA. Some points for a user:
+71.2, 156.3, 392.3 and 1057.2 nA. Some points for a user:
 
-- The periphery draws about 58 times the array's current at ff, 85 C, so the macro's retention
-  current (1053.9 nA) is set by the periphery on VDD. The array row alone is what the limit judges.
+- The periphery draws about 59 times the array's current at ff, 85 C, so the macro's retention
+  current (1075.1 nA) is set by the periphery on VDD. The array row alone is what the limit judges.
 - A 0.7 V retention supply saves little. At ff, 85 C the array falls from 17.92 to 17.60 nA,
   because three quarters of its current comes from VDD through the read ports and the read
   bitlines, which do not see VDDA.

@@ -337,8 +337,9 @@ is marked open below.
        path, readwrite runs as two benches of one address order each, the latch-order row takes
        the read access row's two ss points so that no point runs twice, and every bench prints
        its CPU seconds.
-     - The read path against the whole macro at ss, 0 and 85 C and tt (``doc/simulation.rst``,
-       Read path) and the CPU table of the final CI run (``doc/simulation.rst``, CPU budget).
+     - The read path against the whole macro at ss, 0 and 85 C and tt, within 4.1 ps
+       (``doc/simulation.rst``, Read path), and the CPU table of the CI run on commit d88f29b:
+       408.3 CPU minutes and 68.1 minutes of wall time (``doc/simulation.rst``, CPU budget).
    * - R6.5
      - In the drawn read port the precharge, keeper and sense share one p+ strip and one VDD
        n-well, so the sense stage alone cannot move to the switched supply.
@@ -380,7 +381,8 @@ is marked open below.
      - The fault stays on read_access, now on the read path, and its figure is given at every
        point; the driver size comes from one table that the schematic and the drawn decoder
        both read, so the fault narrows the drawn driver too.
-     - The faults check of ``signoff run``.
+     - The faults check of ``signoff run``: in the CI run on commit d88f29b the fault read
+       5.108 ns at ss, 0 C and 5.407 ns at ss, 85 C, both over the limit of 5 ns.
    * - R6.10
      - The datasheet gives no setup time for A, WE and D, which pass four kit delay stages
        before their latches.

@@ -220,8 +220,12 @@ Drawn decoder and mux
   at 646.44 ns, in the precharge after its last read, 6 ns before its end, with the signature of
   ``checkerboard_stop``. A 1 ns maximum step stopped at the same time; trtol=1.5 ran through with
   256 bits right in 1,184 CPU s (``signoff sim`` of both variants of the deck at tt on commit
-  5f7df12). The bench now runs at trtol=1.5; the descending half and the checkerboard keep
-  trtol=2, at which they ran through in that CI run.
+  5f7df12). The bench then ran at trtol=1.5 and read its 256 bits right in the next CI run
+  (commit d88f29b), where the descending half stopped the same way at 646.41 ns at trtol=2.
+  Both stops fall in the precharge after the last read, where no later edge bounds the step.
+  The descending half now runs at trtol=1.5 as well, and read its 256 bits right in 1,218 CPU s
+  (``signoff sim`` of that deck at tt on the tree of commit d88f29b). The checkerboard keeps
+  trtol=2, at which all ten points ran through in both CI runs.
 
 Model and logic
 ---------------

@@ -107,17 +107,17 @@ corner it runs:
   charge over the swing, and with the wordline high their sum is twice the stack's net charge.
   Each other port (RWL, WWL, PCH_B, WEN, D, DB) is charged once from its own source, which
   gives its load per column.
-- ``read_path``: the control, the decoder, the two extracted columns of bit 0 and all eight
-  muxes, with the other 14 columns' port loads as capacitors from the run above and the
-  macro's control wire estimate. Two reads of row 15, column 1 storing 0 and then column 0
-  storing 1, at the read access bench's transient setting. The stages are measured on the
-  second read.
+- ``read_stages``: the read path (``cells/cambra_path.sp``: the control, the decoder, the two
+  extracted columns of bit 0 and all eight muxes, with the other 14 columns' port loads as
+  capacitors from the run above and the macro's control wire estimate). Two reads of row 15,
+  column 1 storing 0 and then column 0 storing 1, at the read access bench's transient setting.
+  The stages are measured on the second read.
 - ``retention``: the lone cell, ports and periphery above.
 - The model in Icarus (``model/tb_access.sv``), which writes and reads words 30 and 31 with a
   5 ns high phase, as the transistor bench does, and prints the access from CLK to the last
   move of Q.
-- The transistor read access: ``benches/read_access.sp`` with its includes pointed at the same
-  netlists.
+- The transistor read access: ``benches/read_path.sp`` on the same read path and loads, as the
+  read access bench runs it (``benches/read_path.tcl``).
 
 It prints ``access_error_pct``, the model's and the transistors' access, the read path's own
 CLK-to-Q figure and every stage, and the model's array and periphery current. It also prints each
@@ -269,9 +269,10 @@ the other 31 still unknown. On the RTL and on the gate-level control the bench m
 failed 64 checks. The reset test still counts only the outputs left unknown after power-up, so
 the reads of lost words do not enter ``unknown_outputs``.
 
-The bench costs about 100 CPU seconds for its block runs and Icarus alone, and the transistor
-read access beside it 802 to 846 CPU seconds at tt with eight runs sharing the cores, about
-15 CPU minutes a point in all.
+The transistor read access beside the model now runs on the read path (``doc/simulation.rst``,
+Read path), with the column's block run shared by the stages and the access. In the whole CI run
+on a clean clone of commit d88f29b the bench cost 346.7 CPU s at tt in all, against 1,000 to
+1,140 s when the access ran on the whole macro.
 
 Measured on the way
 -------------------

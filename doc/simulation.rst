@@ -58,14 +58,14 @@ Transient settings
    * - Benches
      - Options
      - Reason
-   * - readwrite_descending, checkerboard, supply_current, typical_short, random_sequence
+   * - checkerboard, supply_current, typical_short, random_sequence
      - ``.option klu trtol=2``
      - They count bits sampled 1 ns before the next rising edge and print no timing. At the
        default trtol of 7 the checkerboard at ss and sf, 1.08 V stopped with 'Timestep too
        small' after a Newton iterate turned NaN (``doc/failures.rst``).
-   * - readwrite
+   * - readwrite, readwrite_descending
      - ``.option klu trtol=1.5``
-     - As above. At trtol=2 it stopped the same way at tt with the drawn decoder and mux
+     - As above. At trtol=2 each stopped the same way at tt with the drawn decoder and mux
        (``doc/failures.rst``).
    * - read_access (read path), read_access_macro
      - ``.option klu method=gear reltol=1e-4 trtol=1``, 50 ps maximum step
@@ -225,6 +225,103 @@ other at ss, 0 C, so the 4 ps that the path reads early at ss do not come from t
 They most likely come from what the path leaves out (the other 14 columns' read ports and
 bitlines switching on the supplies), which was not probed further. ``read_access_macro`` stays in ``signoff/cambra.toml`` as a design
 bench outside CI.
+
+CPU budget
+----------
+
+CI time is planned in CPU minutes, since the wall time follows from them and from how well the
+runs pack onto the cores: at most 500 CPU minutes and 85 minutes of wall time on 8 cores for the
+whole ``.ci/run``, and no run but a checkerboard point over 1,500 CPU s alone (design review
+R6.4). Every bench prints ``cpu_s``, the CPU seconds of its ngspice run or, for a command bench,
+of the bench and every process it ran.
+
+The table gives each bench's CPU in the whole ``.ci/run`` on a clean clone of commit d88f29b with
+an empty HOME (CI=true, no standard input, 8 cores), against its share of the budget. Runs of one
+bench shared the cores with up to seven others. The run took 4,089 s of wall time (68.1 minutes)
+and 408.3 CPU minutes (406.8 user, 1.5 system); the benches account for 406.1 of them, and the
+build, the tool tests, the kit rules and the DRC, LVS and extraction of the drawn blocks for the
+rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - CPU minutes
+     - Share of the budget (CPU minutes)
+   * - checkerboard, 10 points
+     - 10
+     - 1574.9 to 1863.8
+     - 294.2
+     - 350
+   * - readwrite and readwrite_descending
+     - 2
+     - 1031.1 to 1088.9
+     - 35.3
+     - 40
+   * - read_access (read path), 6 points
+     - 6
+     - 267.7 to 292.3
+     - 27.8
+     - 30
+   * - fault wordline_driver_narrow (read_access, 2 points)
+     - 2
+     - 269.3 to 282.6
+     - 9.2
+     - 12
+   * - model, tt
+     - 1
+     - 346.7
+     - 5.8
+     - 8
+   * - supply_current, tt
+     - 1
+     - 245.0
+     - 4.1
+     - 5
+   * - leakage, ff
+     - 1
+     - 118.2
+     - 2.0
+     - 3
+   * - hold_snm, half_select_snm, write_margin (5 corners, 30 samples) and fault thin_pullup
+     - 750
+     - 0.3 to 0.8
+     - 6.2
+     - 10
+   * - logic_bench, logic_flow and faults q_latch_on_clock, clock_tree_allowed
+     - 4
+     - 0.5 to 50.3
+     - 1.6
+     - 3
+   * - column_rw (configuration column), 5 corners
+     - 5
+     - 116.1 to 134.6
+     - 10.3
+     - 12
+   * - decoder (configuration decoder), 5 corners
+     - 5
+     - 100.9 to 114.7
+     - 9.1
+     - 10
+   * - column_mux (configuration colmux), 5 corners
+     - 5
+     - 6.0 to 7.0
+     - 0.5
+     - 1
+
+In that run ``readwrite_descending`` stopped with 'Timestep too small' at 646.41 ns of 652 ns
+(``doc/failures.rst``), so its figure is for a run cut short by 6 ns; it now runs at trtol=1.5,
+as ``readwrite`` does, and cost 1,218.2 CPU s at that setting in a run of its own beside other
+jobs (``signoff sim`` at tt on the tree of commit d88f29b). Against the 615.1 CPU minutes and 104.6 minutes of the run on commit
+d423147, the read path took read_access from 5,800 to 1,670 CPU s and its fault from about 1,800
+to 552 s, the model bench from about 1,100 to 347 s, and readwrite no longer sets the tail. The
+checkerboard points cost less than in that run (1,575 to 1,864 s against 1,984 to 2,510 s) with
+the same deck and stimulus; the runs sharing the cores with them differed, and the cause was not
+examined. A point alone cost 1,797 CPU s on commit 694ca04, so the ten points still need about
+300 CPU minutes, and a 2-core machine would need about 205 minutes for the whole run, more than
+CI's 120 (``checkerboard_cpu`` in ``signoff/pending``).
 
 Cost
 ----

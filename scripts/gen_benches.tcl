@@ -269,8 +269,9 @@ proc range {prefix count} {
 # The bit-counting benches keep trtol=2. At the default the checkerboard at ss and sf, 1.08 V
 # stopped with 'Timestep too small' in a read after retention: a Newton iterate turned NaN and
 # ngspice carried it into every retry at a smaller step (doc/failures.rst).
-# The ascending readwrite bench stopped the same way at trtol=2 at tt with the drawn decoder and mux,
-# at 646 ns, also with a 1 ns maximum step, and runs at trtol=1.5 (doc/failures.rst).
+# Both readwrite benches stopped the same way at trtol=2 at tt with the drawn decoder and mux, at
+# 646 ns in the precharge after their last read (the ascending one also with a 1 ns maximum step),
+# and run at trtol=1.5 (doc/failures.rst).
 # The timing bench runs at the converged reference setting with a 50 ps maximum step. With the
 # extracted column it stopped the same way at trtol=0.5, at ss and 0 C (doc/failures.rst).
 set options(source) ".option klu trtol=2"
@@ -515,7 +516,7 @@ proc write_deck {name text} {
 # FUNCTIONAL BENCHES
 foreach {name title period drivers} {
     readwrite "Cambra readwrite bench: all 32 words written with distinct data and read back, ascending" 10.0 source_tight
-    readwrite_descending "Cambra readwrite bench: all 32 words written with inverse data and read back, descending" 10.0 source
+    readwrite_descending "Cambra readwrite bench: all 32 words written with inverse data and read back, descending" 10.0 source_tight
     checkerboard "Cambra checkerboard bench: physical checkerboard and inverse through 0.8 V retention" 10.0 source
 } {
     set plan [schedule [${name}_list] $period]

@@ -66,75 +66,76 @@ the rising edge and may change 0.1 ns after it. The SPICE subcircuit is `cambra`
 
 ## Results
 
-Every figure in the extracted column below comes from one run of `.ci/run` (the build, the tool
-tests, the kit-rule measurement on the drawn column, then `signoff run` on `signoff/cambra.toml`
-and `signoff/column.toml`) on a clean clone of commit d423147 with an empty HOME, on 2026-12-26.
-Both configurations ended SIGNOFF PASS, and the planted faults (`thin_pullup`,
-`wordline_driver_narrow`, `q_latch_on_clock`, `clock_tree_allowed` and, in the column's
-configuration, `rbl_contact_missing`) each failed their row or check. Every row that the run on
-commit 9c1adb2 also judged gave the same figure. Since the column is drawn, every
-whole-macro bench simulates its capacitance-only extraction, with the decoder, the column mux and
-the control on the schematic. The bit-cell rows (SNM and write margin) simulate the cell's
-schematic, as the specification sets them. The schematic column gives the same rows from the last
-run before the column was drawn (commit 5b0ce85, with estimated wire loads). The model column
-gives the real-number model's figure at the row's corner, at tt from the same CI run and at ss
-and ff from `signoff sim signoff/cambra.toml model` on commit 8d7fe6d (`doc/model.rst`); the
-model covers the read access and the retention
-current, and not the margins or the bit counts. The SNM rows give mean minus 3 sigma of 30
-mismatch samples at each of the five corners, at the worst corner as signoff judged it, and in
-brackets the tt value.
+Every figure in the drawn column below comes from one run of `.ci/run` (the build, the tool
+tests, the kit-rule measurement on every drawn block, then `signoff run` on each configuration in
+`signoff/`) on a clean clone of commit d88f29b with an empty HOME, on 2026-12-27. The whole-macro
+benches simulate the capacitance-only extraction of the drawn column, row decoder and column mux,
+with the control as its synthesised netlist. Read access and latch order run on the read path,
+which holds every stage of the far read and agrees with the whole macro within 4.1 ps
+(`doc/simulation.rst`, Read path). The bit-cell rows (SNM and write margin) simulate the cell's
+schematic, as the specification sets them, and give mean minus 3 sigma of 30 mismatch samples at
+the worst of the five corners, with the tt value in brackets. The previous column gives the same
+rows from the CI run on commit d423147 (drawn column, schematic decoder and mux, read access on
+the whole macro). The model column gives the real-number model's figure at the row's corner
+(`doc/model.rst`); the model covers the read access and the retention current, not the margins
+or the bit counts.
 
-| Row | Limit | Schematic column (5b0ce85) | Extracted column (d423147) | Model | Met |
+In that run `signoff/column.toml`, `signoff/decoder.toml` and `signoff/colmux.toml` ended SIGNOFF
+PASS, and every planted fault failed its row or check. `signoff/cambra.toml` ended SIGNOFF FAIL
+on one bench alone: `readwrite_descending` stopped with 'Timestep too small' at 646.41 of 652 ns
+(`doc/failures.rst`). It now runs at trtol=1.5, as `readwrite` does, and read all 256 bits right
+at that setting (`signoff sim` at tt on the same commit, below); every other row passed.
+
+| Row | Limit | Drawn column, decoder and mux (d88f29b) | Previous (d423147) | Model | Met |
 |---|---|---|---|---|---|
-| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | same, cell schematic | not modelled | met |
-| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | same, cell schematic | not modelled | met |
-| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | same, cell schematic | not modelled | met |
-| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 2.887 ns at 0 C, 2.986 ns at 85 C | 3.229 ns at 0 C, 3.354 ns at 85 C | 3.244 ns at 0 C, 3.427 ns at 85 C | met |
-| latch_enable_order (own row), every corner | at least 0 ns over two gate delays | 0.060 ns at ff | 0.111 ns at ff (0.222 ns against two gate delays of 0.111 ns; tt 0.198) | not modelled | met |
-| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | 0 at all ten points | not modelled | met |
-| checkerboard_bits | at least 512 | 512 at all ten points | 512 at all ten points | not modelled | met |
-| retention_leakage, ff, 85 C | at most 1000 nA | 18.12 nA | 17.92 nA (VDD 13.20, VDDA 4.72; periphery 1034.3 nA, printed apart) | 18.12 nA (periphery 1033.1 nA) | met |
-| supply_current, tt, 50 MHz | at most 120 uA | 70.38 uA (VDD 63.33, VDDA 7.05) | 84.50 uA (VDD 68.27, VDDA 16.23) | not modelled | met |
-| function_typical, tt | 0 bit errors | 0 | 0 | not modelled | met |
-| function_typical_bits, tt | at least 64 | 512 | 512 | not modelled | met |
-| function_typical_all_words (own row), tt | at least 512 | 512 | 512 | not modelled | met |
-| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | same, cell schematic | not modelled | met |
-| read_access_fast (stretch) | at most 3.5 ns | 2.986 ns at ss, 85 C | 3.354 ns at ss, 85 C | 3.427 ns at ss, 85 C | met |
-| column_function, column_function_bits (column configuration) | 0 errors, at least 32 bits | not drawn | 0 errors in 32 bits at every corner | not modelled | met |
-| model_access, tt | at most 15 % | no model | 1.886 ns (transistors) | 1.919 ns, 1.74 % (every corner within 4 % on 8d7fe6d) | met |
-| logic_bench, tt (Icarus, RTL and gate-level control) | 0 failures | no bench | | 0 failures in 10,320 checks of Q for each control | met |
-| logic_reset, tt (Icarus) | 0 unknown outputs | no bench | | 0 | met |
-| logic_setup_slack (flow, slow and fast with a 5% derate) | at least 0 ns | no flow | 7.033 ns at fast (7.073 at slow), 2.857 ns borrowed at the output latches | | met |
-| logic_hold_slack | at least 0 ns | no flow | 0.060 ns at fast (0.090 at slow) | | met |
-| logic_route_violations | 0 | no flow | 0 | | met |
-| logic_clock_path_added, logic_clock_path_removed, logic_unconstrained (own rows) | 0 each | no flow | 0, 0 and 0 | | met |
+| hold_snm, 0.8 V retention | at least 60 mV | 320.6 mV at fs (tt 344.6) | same | not modelled | met |
+| half_select_snm, 1.08 V | at least 60 mV | 200.8 mV at ff (tt 236.3) | same | not modelled | met |
+| write_margin, 1.08 V | at least 100 mV | 204.2 mV at ss (tt 255.0) | same | not modelled | met |
+| read_access, ss, 1.08 V, 0 and 85 C | at most 5 ns | 3.321 ns at 0 C, 3.443 ns at 85 C | 3.229 and 3.354 ns | 3.352 ns at 0 C, 3.533 ns at 85 C | met |
+| read_access_fast (stretch) | at most 3.5 ns | 3.443 ns at ss, 85 C | 3.354 ns | | met |
+| latch_enable_order (own rows), every corner, ss at 0 and 85 C | at least 0 ns over two gate delays | 0.172 ns at ff (tt 0.293; ss 0.550 and 0.521) | 0.111 ns at ff | not modelled | met |
+| checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | 0 | not modelled | met |
+| checkerboard_bits | at least 512 | 512 at all ten points | 512 | not modelled | met |
+| retention_leakage, ff, 85 C | at most 1000 nA | 17.92 nA | 17.92 nA | MODEL_FF | met |
+| supply_current, tt, 50 MHz | at most 120 uA | 91.83 uA | 84.50 uA | not modelled | met |
+| function_typical, tt (readwrite, ascending) | 0 bit errors | 0 | 0 | not modelled | met |
+| function_typical_bits, tt | at least 64 | 256 | 512 | not modelled | met |
+| function_typical_all_words (own row), tt | at least 256 | 256 | 512 (one bench) | not modelled | met |
+| function_typical_descending, _words (own rows), tt | 0 errors, at least 256 bits | stopped at trtol=2 in the CI run; 0 errors in 256 bits at trtol=1.5 (`signoff sim`, same tree) | within readwrite | not modelled | met at trtol=1.5, outside the CI run |
+| model_access, tt | at most 15 % | 1.938 ns on the read path | 1.886 ns | 1.972 ns, 1.76 % | met |
+| logic_bench, logic_reset, tt (Icarus, RTL and gate-level control) | 0 each | | | 0 failures and 0 unknown outputs in 10,418 checks of Q for each control | met |
+| logic_setup_slack (flow, slow and fast, 5% derate) | at least 0 ns | 7.036 ns at fast (7.078 at slow) | 7.033 ns | | met |
+| logic_hold_slack | at least 0 ns | 0.062 ns at fast (0.091 at slow) | 0.060 ns | | met |
+| logic_route_violations | 0 | 0 | 0 | | met |
+| logic_clock_path_added, _removed, logic_unconstrained (own rows) | 0 each | 0, 0 and 0 | 0, 0 and 0 | | met |
+| hold_snm_0v7 (stretch), 0.7 V retention | at least 40 mV | 274.6 mV at fs (tt 296.2) | same | not modelled | met |
+| column_function, column_function_bits (configuration column) | 0 errors, at least 32 bits | 0 errors in 32 bits at every corner | same | not modelled | met |
+| decoder_function (configuration decoder) | 0 select errors | 0 at every corner, extracted decoder | not drawn | not modelled | met |
+| colmux_function (configuration colmux) | 0 mux errors | 0 at every corner, extracted mux | not drawn | not modelled | met |
 
-The logic rows judge the model's logic and the routed control, so their figures sit in the column
-that fits them: the flow's figures in the extracted column (the routed control) and the logic
-bench's in the model column.
+The drawn decoder and mux read 89 ps slower at ss, 85 C than the schematic periphery with its
+estimated wires, after RPH's driver grew to a sg13g2_buf_8 for the decoder's drawn phase track
+(`doc/failures.rst`); the stretch row keeps 57 ps. Supply current grew by 7.3 uA with the
+extracted decoder's wiring (541 fF in all). Planted faults in that run: `thin_pullup` (write
+margin 54.3 mV at ss), `wordline_driver_narrow` (read access 5.108 ns at ss, 0 C and 5.407 ns at
+ss, 85 C, now caught at both points), `q_latch_on_clock` (10,392 logic bench failures),
+`clock_tree_allowed` (29 added clock-path cells), `rbl_contact_missing` (column LVS) and
+`predecode_via_missing` (decoder LVS).
 
-The drawn column passes the kit's DRC deck with no error and matches its schematic in LVS, and
-the planted layout fault (`rbl_contact_missing`) fails LVS. The kit rules that the deck leaves
-out, measured by `scripts/kit_rules.tcl` on the same GDS, give 4.41 um from the farthest N+ point
-to a substrate tie (LU.b, at most 20 um) and 0.63 um beside the only wide Metal1 (at least
-0.22 um).
+Each drawn block passes the kit's DRC deck with no error and matches its schematic in LVS. The
+kit rules that the deck leaves out, measured by `scripts/kit_rules.tcl` on each GDS, give the
+farthest N+ point from a substrate tie (LU.b, at most 20 um) as 4.41 um in the column, 12.24 um in
+the decoder and 2.76 um in the mux, and 0.63 um beside the column's only wide Metal1 (at least
+0.22 um). The retention leakage of the array splits by path into 2.90 nA in the cell cores,
+1.42 nA from the write bitlines, 3.63 nA from the read bitlines, 9.75 nA in the read ports and
+0.42 nA in the write ports; the periphery's standby current (1,057.2 nA at ff, 85 C) is what a
+user adds for the whole macro in retention.
 
-The extracted column reads slower and draws more supply current than the schematic with its
-estimated loads, since its RBL carries 16.7 fF of wire and its write bitlines 10.6 and 28.1 fF
-(`doc/column.rst`, Extracted column). The read access at ss, 85 C stays 0.15 ns under the stretch
-limit. The retention leakage of the array splits by path into 2.90 nA in the cell cores, 1.42 nA
-from the write bitlines into the cells, 3.63 nA from the read bitlines into the cells, 9.75 nA in
-the read ports and 0.42 nA in the write ports (per-path probes of the leakage bench, same run).
-The periphery's standby current is what a user adds to the array's for the whole macro in
-retention.
-
-Each whole-macro bench printed its CPU time with up to eight runs sharing the cores: a
-checkerboard point 1984.2 to 2509.6 s (trtol=2), readwrite 2808.8 s, read_access 743.7 to
-1037.9 s (the converged reference setting, `doc/simulation.rst`), supply_current 318.9 s, and the
-model bench's transistor read access 1016.7 s. The whole `.ci/run` took 6279 s of wall time on
-the 8-core machine and used 615.1 CPU minutes, over the budget of 60 minutes, and a checkerboard
-point is over its budget of 15 CPU minutes; both stand in `signoff/pending` (`checkerboard_cpu`).
-A 2-core machine would need about 310 minutes, more than the 120 minutes of CI.
+The whole `.ci/run` took 4,089 s of wall time (68.1 minutes) and 408.3 CPU minutes on the 8-core
+machine, inside the budgets of 85 minutes and 500 CPU minutes; `doc/simulation.rst` (CPU budget)
+gives each bench's share. A checkerboard point cost 1,575 to 1,864 CPU s with up to eight runs
+sharing the cores, over its budget of 15 CPU minutes, and a 2-core machine would need about 205
+minutes, more than the 120 minutes of CI; both stand in `signoff/pending` (`checkerboard_cpu`).
 
 ## Commands
 
