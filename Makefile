@@ -59,7 +59,7 @@ build/loads/cambra_wires.sp: build/layout/cambra_column.gds scripts/extracted_lo
 plots: layout
 	$(TCLSH) scripts/plot_layout.tcl
 	$(TCLSH) scripts/plot_curve.tcl doc/data/access.txt doc/access_supply.png -x vdd_v \
-	  -y "transistor_ns:transistors (extracted column),model_ns:model" -where corner=tt \
+	  -y "transistor_ns:transistors (extracted blocks),model_ns:model" -where corner=tt \
 	  -title "Read access, tt, 27 C" -xlabel "VDD (V)" -ylabel "CLK to Q (ns)"
 	$(TCLSH) scripts/plot_curve.tcl doc/data/leakage_ff_temperature.txt doc/retention_current.png \
 	  -x temp_c -y "array_na:array (VDD and VDDA),periphery_na:periphery (VDD)" -where vret_v=0.8 \

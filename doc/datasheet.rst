@@ -156,10 +156,11 @@ Timing
 
 Read access runs from CLK rising at half VDD to the last crossing of half VDD by Q, worst over the
 eight bits, both columns of a pair and both data values, at row 15, with every unselected cell
-storing 1 (the slow case). The transistor figures simulate the extracted column with the
-decoder, mux and control on their schematics (``benches/read_access.sp``). The model figures come
-from ``model/cambra.sv`` with its stages taken from block runs at the same corner. Both are from
-the model bench on commit 8d7fe6d (``doc/model.rst``, ``doc/data/access.txt``).
+storing 1 (the slow case). The transistor figures simulate the read path with the extracted
+column, decoder and mux and the control's synthesised netlist (``benches/read_path.sp``, within
+4.1 ps of the whole macro, ``doc/simulation.rst``). The model figures come from
+``model/cambra.sv`` with its stages taken from block runs at the same corner. Both are from the
+model bench on commit d88f29b (``doc/model.rst``, ``doc/data/access.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -172,57 +173,57 @@ the model bench on commit 8d7fe6d (``doc/model.rst``, ``doc/data/access.txt``).
    * - ss
      - 0
      - 1.08
-     - 3.229
-     - 3.244
+     - 3.321
+     - 3.352
    * - ss
      - 85
      - 1.08
-     - 3.354
-     - 3.427
+     - 3.443
+     - 3.533
    * - sf
      - 0
      - 1.08
-     - 2.411
-     - 2.419
+     - 2.470
+     - 2.493
    * - fs
      - 85
      - 1.08
-     - 2.547
-     - 2.480
-   * - tt
-     - 27
-     - 1.08
-     - 2.454
+     - 2.614
      - 2.552
    * - tt
      - 27
+     - 1.08
+     - 2.520
+     - 2.625
+   * - tt
+     - 27
      - 1.2
-     - 1.886
-     - 1.919
+     - 1.938
+     - 1.972
    * - tt
      - 27
      - 1.32
-     - 1.536
-     - 1.528
+     - 1.579
+     - 1.570
    * - ff
      - 85
      - 1.32
-     - 1.336
-     - 1.291
+     - 1.365
+     - 1.319
 
 The specification's limit is 5 ns at ss, 1.08 V at both temperature ends, and the stretch row
-3.5 ns. The slowest point, ss at 85 C, is met with 1.65 ns to spare against the limit and
-0.15 ns against the stretch row.
+3.5 ns. The slowest point, ss at 85 C, is met with 1.56 ns to spare against the limit and
+0.06 ns against the stretch row.
 
 .. figure:: access_supply.png
 
    Read access against VDD at tt, 27 C, transistors and model. Made by ``make plots`` from
    ``doc/data/access.txt``.
 
-At ss, 85 C the access splits into 0.38 ns from CLK to RPH, 0.34 ns to the far read wordline,
-0.92 ns for the read bitline to fall to the sense trip, 1.04 ns from the trip to the sense
-output, 0.17 ns through the column mux and 0.50 ns through the output latch (read path run of
-the model bench).
+At ss, 85 C the access splits into 0.39 ns from CLK to RPH, 0.33 ns to the far read wordline,
+0.93 ns for the read bitline to fall to the sense trip, 1.10 ns from the trip to the sense
+output, 0.18 ns through the column mux and 0.51 ns through the output latch (read stages run of
+the model bench on commit d88f29b).
 
 The write needs the write wordline open long enough for the cell to flip. In the column bench
 (extracted column alone, the rest of each row as the other 15 columns' gates and extracted wire)

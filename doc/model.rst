@@ -130,8 +130,10 @@ Results
 -------
 
 The model bench was run by ``signoff sim signoff/cambra.toml model`` at every corner, at tt also
-at 1.08 and 1.32 V and at ss at both temperature ends, on commit 8d7fe6d (extracted column,
-decoder, mux and control on their schematics). The table is ``doc/data/access.txt``.
+at 1.08 and 1.32 V and at ss at both temperature ends, on commit d88f29b (extracted column,
+decoder and mux, the control's synthesised netlist; the transistor access on the read path).
+The table is ``doc/data/access.txt``. The runs on commit 8d7fe6d, with the access on the whole
+macro and the decoder and mux on their schematics, read 0.34 to 3.99% apart.
 
 .. list-table::
    :header-rows: 1
@@ -142,53 +144,53 @@ decoder, mux and control on their schematics). The table is ``doc/data/access.tx
      - Error (%)
      - Read path run (ns)
    * - tt, 27 C, 1.08 V
-     - 2.454
-     - 2.552
-     - 3.99
-     - 2.454
+     - 2.520
+     - 2.625
+     - 4.15
+     - 2.520
    * - tt, 27 C, 1.2 V (the row)
-     - 1.886
-     - 1.919
-     - 1.74
-     - 1.889
+     - 1.938
+     - 1.972
+     - 1.76
+     - 1.938
    * - tt, 27 C, 1.32 V
-     - 1.536
-     - 1.528
-     - 0.52
-     - 1.541
+     - 1.579
+     - 1.570
+     - 0.58
+     - 1.579
    * - ss, 0 C, 1.08 V
-     - 3.229
-     - 3.244
-     - 0.45
-     - 3.225
+     - 3.321
+     - 3.352
+     - 0.95
+     - 3.320
    * - ss, 85 C, 1.08 V
-     - 3.354
-     - 3.427
-     - 2.19
-     - 3.349
+     - 3.443
+     - 3.533
+     - 2.60
+     - 3.443
    * - ff, 85 C, 1.32 V
-     - 1.336
-     - 1.291
-     - 3.36
-     - 1.339
+     - 1.365
+     - 1.319
+     - 3.34
+     - 1.365
    * - sf, 0 C, 1.08 V
-     - 2.411
-     - 2.419
-     - 0.34
-     - 2.409
+     - 2.470
+     - 2.493
+     - 0.91
+     - 2.471
    * - fs, 85 C, 1.08 V
-     - 2.547
-     - 2.480
-     - 2.62
-     - 2.546
+     - 2.614
+     - 2.552
+     - 2.37
+     - 2.614
 
-The row model_access (at most 15% at tt) reads 1.74%, and every point is within the goal of 5%.
-The read path run lands within 6 ps of the whole macro at every point, so nearly all of the
-error is the bitline equation's. The model reads 0.01 to 0.10 ns long at tt (1.08 and 1.2 V), ss
-and sf, and 0.01 to 0.07 ns short at tt (1.32 V), ff and fs. The cause of the sign change was not
-traced.
+The row model_access (at most 15% at tt) reads 1.76%, and every point is within the goal of 5%.
+The read stages run lands within 0.3 ps of the read path's access at every point, so nearly all
+of the error is the bitline equation's. The model reads 0.02 to 0.11 ns long at tt (1.08 and
+1.2 V), ss and sf, and 0.01 to 0.06 ns short at tt (1.32 V), ff and fs. The cause of the sign
+change was not traced.
 
-.. list-table:: Stages at ss, 85 C, 1.08 V (read path run)
+.. list-table:: Stages at ss, 85 C, 1.08 V (read path run on commit 8d7fe6d)
    :header-rows: 1
 
    * - Stage

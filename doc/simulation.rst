@@ -431,6 +431,70 @@ An earlier sequence (25 cycles) ended every block with a read of 0x3c or 0xc3, t
 read before, and wrote its random data only into words that it did not read back at once (design
 review R6.7). Its results, from commits 6faffb3 and 8d7fe6d, follow the new ones.
 
+The new sequence ran by ``make random RANDOM_JOBS=3`` on commit d88f29b (the drawn decoder and mux
+extracted), three runs at once beside up to seven other jobs on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - bits_read
+     - bit_errors
+     - cpu_s
+   * - tt
+     - 1.08
+     - 112
+     - 0
+     - 518.8
+   * - tt
+     - 1.32
+     - 112
+     - 0
+     - 509.1
+   * - ss
+     - 1.08
+     - 112
+     - 0
+     - 537.6
+   * - ss
+     - 1.32
+     - 112
+     - 0
+     - 538.5
+   * - ff
+     - 1.08
+     - 112
+     - 0
+     - 478.0
+   * - ff
+     - 1.32
+     - 112
+     - 0
+     - 476.6
+   * - sf
+     - 1.08
+     - 112
+     - 0
+     - 510.2
+   * - sf
+     - 1.32
+     - 112
+     - 0
+     - 497.6
+   * - fs
+     - 1.08
+     - 112
+     - 0
+     - 468.1
+   * - fs
+     - 1.32
+     - 112
+     - 0
+     - 479.4
+
+Every point read all 112 bits right and none stopped. A point cost 468.1 to 538.5 CPU s.
+
 Five points were run by ``signoff sim`` with ``-j 1`` from a scratch configuration that adds the
 bench to ``signoff/cambra.toml``, on commit 6faffb3 (extracted column) with this bench and start
 state added, two runs at once beside other jobs on the 8-core machine (run A). The other five were

@@ -21,7 +21,7 @@ come next, and `signoff/pending` lists them.
 The datasheet is `doc/datasheet.rst`. The macro's real-number SystemVerilog model
 (`model/cambra.sv`, `doc/model.rst`) contains the control logic as written and sums its read
 access and retention current from block runs at the corner, and agrees with the transistors'
-read access within 4% at every corner. The control is placed and routed by the kit's stock
+read access within 4.2% at every corner (`doc/data/access.txt`). The control is placed and routed by the kit's stock
 OpenROAD flow with its hand-built clock path kept (`doc/control.rst`).
 
 ![Bit cell layout](doc/layout_cell.png)
@@ -96,7 +96,7 @@ at that setting (`signoff sim` at tt on the same commit, below); every other row
 | latch_enable_order (own rows), every corner, ss at 0 and 85 C | at least 0 ns over two gate delays | 0.172 ns at ff (tt 0.293; ss 0.550 and 0.521) | 0.111 ns at ff | not modelled | met |
 | checkerboard, 5 corners at 1.08 and 1.32 V | 0 bit errors | 0 at all ten points | 0 | not modelled | met |
 | checkerboard_bits | at least 512 | 512 at all ten points | 512 | not modelled | met |
-| retention_leakage, ff, 85 C | at most 1000 nA | 17.92 nA | 17.92 nA | MODEL_FF | met |
+| retention_leakage, ff, 85 C | at most 1000 nA | 17.92 nA | 17.92 nA | 18.12 nA (periphery 1,057.2 nA) | met |
 | supply_current, tt, 50 MHz | at most 120 uA | 91.83 uA | 84.50 uA | not modelled | met |
 | function_typical, tt (readwrite, ascending) | 0 bit errors | 0 | 0 | not modelled | met |
 | function_typical_bits, tt | at least 64 | 256 | 512 | not modelled | met |
