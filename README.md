@@ -84,7 +84,8 @@ In that run `signoff/column.toml`, `signoff/decoder.toml` and `signoff/colmux.to
 PASS, and every planted fault failed its row or check. `signoff/cambra.toml` ended SIGNOFF FAIL
 on one bench alone: `readwrite_descending` stopped with 'Timestep too small' at 646.41 of 652 ns
 (`doc/failures.rst`). It now runs at trtol=1.5, as `readwrite` does, and read all 256 bits right
-at that setting (`signoff sim` at tt on the same commit, below); every other row passed.
+at that setting (`signoff sim` at tt on the tree of that commit with only the deck's option line
+changed); every other row passed. The whole `.ci/run` was not run again after that change.
 
 | Row | Limit | Drawn column, decoder and mux (d88f29b) | Previous (d423147) | Model | Met |
 |---|---|---|---|---|---|
@@ -101,7 +102,7 @@ at that setting (`signoff sim` at tt on the same commit, below); every other row
 | function_typical, tt (readwrite, ascending) | 0 bit errors | 0 | 0 | not modelled | met |
 | function_typical_bits, tt | at least 64 | 256 | 512 | not modelled | met |
 | function_typical_all_words (own row), tt | at least 256 | 256 | 512 (one bench) | not modelled | met |
-| function_typical_descending, _words (own rows), tt | 0 errors, at least 256 bits | stopped at trtol=2 in the CI run; 0 errors in 256 bits at trtol=1.5 (`signoff sim`, same tree) | within readwrite | not modelled | met at trtol=1.5, outside the CI run |
+| function_typical_descending, _words (own rows), tt | 0 errors, at least 256 bits | stopped at trtol=2 in the CI run; 0 errors in 256 bits at trtol=1.5 (`signoff sim`, that tree with the option changed) | within readwrite | not modelled | met at trtol=1.5, outside the CI run |
 | model_access, tt | at most 15 % | 1.938 ns on the read path | 1.886 ns | 1.972 ns, 1.76 % | met |
 | logic_bench, logic_reset, tt (Icarus, RTL and gate-level control) | 0 each | | | 0 failures and 0 unknown outputs in 10,418 checks of Q for each control | met |
 | logic_setup_slack (flow, slow and fast, 5% derate) | at least 0 ns | 7.036 ns at fast (7.078 at slow) | 7.033 ns | | met |
