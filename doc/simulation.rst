@@ -43,7 +43,8 @@ the operating point leaves the 256 symmetric cells at their metastable point (Q 
 of VDD), and a short sequence of writes and reads from there stopped ngspice with 'Timestep too
 small' at three of eleven points, even at trtol=2 (design review R5.4). A real cell powers up in
 one state or the other, so a defined start loses nothing. Functional simulations of the macro
-should use the same transient setting as the bit-counting benches below.
+should use ``.option klu trtol=1.5``, the setting of readwrite and readwrite_descending below. At
+trtol=2 both of them stopped with 'Timestep too small' at tt.
 
 ``typical_short`` and ``random_sequence`` start from this file. The other whole-macro benches keep
 start states of their own: each cell starts opposite to the first data written to it, so that the

@@ -157,7 +157,9 @@ reads every word back before overwriting it, at the ten checkerboard points, out
 
 To simulate the macro in a bench of your own, instantiate it as XDUT, include its start state
 `cells/cambra_start.ic` (every word starts at 0x00; `scripts/gen_macro.tcl` generates it) and use
-`.option klu trtol=2`, the setting of the bit-counting benches (`doc/simulation.rst`).
+`.option klu trtol=1.5`, the setting of the typical functional benches `readwrite` and
+`readwrite_descending` (`doc/simulation.rst`). At trtol=2 both of them stopped with 'Timestep too
+small' at tt.
 
 The tests that CI runs (the tool tests, the kit rules that the kit's DRC deck leaves out measured on
 every drawn block, then `signoff run` on each configuration in `signoff/`):
