@@ -87,10 +87,29 @@ kit-rules: layout
 	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_colmux.gds
 	$(TCLSH) scripts/kit_rules.tcl build/layout/cambra_decoder.gds
 
+# The macro's configuration holds ten checkerboard points of 25 to 50 CPU minutes each, more long
+# runs than cores, so it gets twice as many run slots as cores and every long run starts at once.
+# The block configurations run beside it, with their output printed when they end.
+CORES := $(shell nproc 2>/dev/null || echo 2)
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $(CORES))))
+MACRO_CONFIG := signoff/cambra.toml
+BLOCK_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+
 signoff: ctrl layout loads
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/signoff-logs
+	@status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-logs/$$name.*; \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.status ) & \
+	done; \
+	echo "== signoff run $(MACRO_CONFIG)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(MACRO_CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
