@@ -324,6 +324,59 @@ examined. A point alone cost 1,797 CPU s on commit 694ca04, so the ten points st
 300 CPU minutes, and a 2-core machine would need about 205 minutes for the whole run, more than
 CI's 120 (``checkerboard_cpu`` in ``signoff/pending``).
 
+Memory traffic and run slots
+----------------------------
+
+Machines of the same size run the same tree at different speeds. A whole ``.ci/run`` on a clean
+clone of commit a74223f (the circuits and benches of commit d88f29b, with ``readwrite_descending``
+at trtol=1.5) took 110.0 minutes and 667.5 CPU minutes on another 8-core machine, with a
+checkerboard point at 2,608.5 to 3,027.9 CPU s and ``readwrite`` at 1,773.4 CPU s, and the CI run
+that was to land that commit did not end within its 120 minutes. Each run costs more CPU when more
+runs share the machine (below), so the runs are limited by what they share, memory and cache, more
+than by the cores.
+
+We tried two changes to the Makefile's ``signoff`` target on that machine, each in a whole run on a
+clean clone (CI=true, empty HOME, no standard input, shared/ beside it without write bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - signoff target
+     - Rows of cambra.toml (s)
+     - Checkerboard point (CPU s)
+     - Whole run (minutes, CPU minutes)
+   * - a74223f
+     - the configurations one after another, one run slot a core
+     - 5,605
+     - 2,608.5 to 3,027.9
+     - 110.0, 667.5
+   * - 06048d6
+     - twice as many run slots as cores for cambra.toml, the block configurations beside it
+     - 5,849
+     - 3,143.8 to 3,545.2
+     - 104.0, 757.7
+   * - 70502b9
+     - one slot a core, the block configurations beside it, ngspice's heap on transparent huge
+       pages
+     - 5,192
+     - 2,267.6 to 2,647.9
+     - 93.5, 584.0
+
+With twice the slots every long run started at once, but each cost more CPU (``readwrite``
+2,147.3 against 1,773.4 s) and the rows ended 244 s later, so the extra slots were dropped. The
+block configurations, which ran for about 9 minutes after the macro's, now run beside it and are
+printed at the end. Transparent huge pages (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, exported by
+the Makefile) were measured on the first 170 ns of the checkerboard at tt, 1.08 V, on the deck that
+signoff wrote, run by ngspice two with and two without beside four checkerboard points of a whole
+run. They took 350.9 and 359.4 s of analysis time against 373.0 and 371.9 s, with the same 9,754
+iterations and 2,426 timepoints in all four. In the whole runs on commits 06048d6 and 70502b9,
+without and with them, the 26 figures of the macro's report (each row's worst value) came out the
+same, as did read access and latch order at all six points. On commit 70502b9 the checkerboard
+points, ``readwrite`` (1,588.6 CPU s) and ``readwrite_descending`` (1,629.2 CPU s) cost 10 to 15%
+less than on commit a74223f. Every row passed and every planted fault failed its row in all three
+runs.
+
 Cost
 ----
 

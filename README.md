@@ -85,7 +85,9 @@ PASS, and every planted fault failed its row or check. `signoff/cambra.toml` end
 on one bench alone: `readwrite_descending` stopped with 'Timestep too small' at 646.41 of 652 ns
 (`doc/failures.rst`). It now runs at trtol=1.5, as `readwrite` does, and read all 256 bits right
 at that setting (`signoff sim` at tt on the tree of that commit with only the deck's option line
-changed); every other row passed. The whole `.ci/run` was not run again after that change.
+changed); every other row passed. In the whole `.ci/run` on a clean clone of commit 70502b9, with
+the same circuits and benches, it read all 256 bits right at trtol=1.5 and all four configurations
+ended SIGNOFF PASS.
 
 | Row | Limit | Drawn column, decoder and mux (d88f29b) | Previous (d423147) | Model | Met |
 |---|---|---|---|---|---|
@@ -102,7 +104,7 @@ changed); every other row passed. The whole `.ci/run` was not run again after th
 | function_typical, tt (readwrite, ascending) | 0 bit errors | 0 | 0 | not modelled | met |
 | function_typical_bits, tt | at least 64 | 256 | 512 | not modelled | met |
 | function_typical_all_words (own row), tt | at least 256 | 256 | 512 (one bench) | not modelled | met |
-| function_typical_descending, _words (own rows), tt | 0 errors, at least 256 bits | stopped at trtol=2 in the CI run; 0 errors in 256 bits at trtol=1.5 (`signoff sim`, that tree with the option changed) | within readwrite | not modelled | met at trtol=1.5, outside the CI run |
+| function_typical_descending, _words (own rows), tt | 0 errors, at least 256 bits | stopped at trtol=2 in the CI run; 0 errors in 256 bits at trtol=1.5 (`signoff sim`, that tree with the option changed) | within readwrite | not modelled | met at trtol=1.5 (CI run on 70502b9) |
 | model_access, tt | at most 15 % | 1.938 ns on the read path | 1.886 ns | 1.972 ns, 1.76 % | met |
 | logic_bench, logic_reset, tt (Icarus, RTL and gate-level control) | 0 each | | | 0 failures and 0 unknown outputs in 10,418 checks of Q for each control | met |
 | logic_setup_slack (flow, slow and fast, 5% derate) | at least 0 ns | 7.036 ns at fast (7.078 at slow) | 7.033 ns | | met |
@@ -137,6 +139,10 @@ machine, inside the budgets of 85 minutes and 500 CPU minutes; `doc/simulation.r
 gives each bench's share. A checkerboard point cost 1,575 to 1,864 CPU s with up to eight runs
 sharing the cores, over its budget of 15 CPU minutes, and a 2-core machine would need about 205
 minutes, more than the 120 minutes of CI; both stand in `signoff/pending` (`checkerboard_cpu`).
+On another 8-core machine the whole run on commit 70502b9 took 93.5 minutes and 584.0 CPU minutes,
+with a checkerboard point at 2,267.6 to 2,647.9 CPU s. The runs are limited by memory traffic more
+than by the cores, so `make test` runs the block configurations beside the macro's and puts
+ngspice's heap on transparent huge pages (`doc/simulation.rst`, Memory traffic and run slots).
 
 ## Commands
 
