@@ -8,9 +8,9 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export TMPDIR := /tmp
 
-# ngspice's heap on transparent huge pages. A whole-macro run keeps about 250 MB there, mostly
-# transistor data that every Newton iteration reads, and fewer TLB misses save 4 to 6% of its CPU
-# time with eight runs sharing the machine. Iterations and results are unchanged.
+# ngspice's heap on transparent huge pages. A whole-macro run keeps about 250 MB there and reads
+# its transistor data at every Newton iteration, and the huge pages saved 4 to 6% of its CPU time
+# with eight runs sharing the machine. Iterations and results are unchanged.
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
